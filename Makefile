@@ -1,0 +1,56 @@
+# MBARO-tank build and checks
+
+SHELL := /bin/bash
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := pair tail varactor bandbank buffer detector comparator
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+export TMPDIR ?= /tmp
+
+.PHONY: all netlist rtl sim test pytest signoff clean sequencer-bench
+
+all: netlist rtl
+
+# LEAF NETLISTS
+# xschem exits 1 with no netlist where HOME has no .xschem folder, and drops
+# netlists when many start in the same second unless undo runs in memory.
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* for $<"; exit 1; }
+
+# SEQUENCER
+rtl: build/rtl/mbaro_seq.vvp build/rtl/mbaro_seq_tb.vvp build/rtl/macro_tester.vvp
+
+build/rtl/mbaro_seq.vvp: rtl/mbaro_seq.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+build/rtl/mbaro_seq_tb.vvp: rtl/mbaro_seq.sv tb/mbaro_seq_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# WHOLE MACRO AT TT
+sim: netlist rtl
+	signoff sim signoff/mbaro_tank.toml macro --corner tt
+
+# EVERYTHING FROM SOURCE, THEN SIGN-OFF
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: netlist rtl pytest
+	signoff run signoff/mbaro_tank.toml
+
+clean:
+	rm -rf build
+
+# SEQUENCER BENCH (prints failures = N)
+sequencer-bench: build/rtl/mbaro_seq_tb.vvp
+	@vvp -n $< | tee build/rtl/mbaro_seq_tb.log | grep -E '^(FAIL|checks|failures) '
+
+build/rtl/macro_tester.vvp: rtl/mbaro_seq.sv tb/macro_tester.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^

@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+LOAD_OHM = 50.0
+
+# Columns of macro_search.txt, in the order the deck writes them.
+SEARCH_COLUMNS = ["det", "dref", "flag", "code2", "code1", "code0", "sdo", "done", "fc2", "fc1", "fc0", "fseen",
+                  "r2", "r1", "r0", "found", "early", "fin"]
+OBSERVED = ["done", "fc2", "fc1", "fc0", "fseen", "r2", "r1", "r0", "found", "early", "fin"]
+
+
+# RF WINDOWS
+
+def rf_figures(path, sense):
+    """Tank amplitude, frequency and the worst of both outputs' spectra in one window (loadp, loadn, tank)."""
+    data = measure.read_wrdata(path)
+    t, tank = measure.column(data, 3)
+    start, stop = t[0], t[-1]
+    f0 = measure.frequency(t, tank, start, stop)
+    outputs = [measure.spectrum_dbm(*measure.column(data, number), f0, LOAD_OHM, start, stop) for number in (1, 2)]
+    periods = int((stop - start) * f0)
+    begin = stop - periods / f0
+    inside = t >= begin
+    amplitude = 0.5 * (tank[inside].max() - tank[inside].min())
+    if sense == "power":
+        worst = measure.worst([power for power, _ in outputs], "min")
+    else:
+        worst = measure.worst([harmonic for _, harmonic in outputs], "max")
+    return f0, amplitude, worst
+
+
+# SEARCH RECORD
+
+def levels(record, names, threshold):
+    """Final logic levels of the named columns; a level near the threshold is an error."""
+    result = {}
+    for name in names:
+        value = record[name][-1]
+        if abs(value - threshold) < 0.3 * threshold:
+            raise MeasureError(f"{name} ends at {value:.3g} V, neither low nor high")
+        result[name] = int(value > threshold)
+    return result
+
+
+def read_search(path):
+    data = measure.read_wrdata(path)
+    if data.shape[1] != 2 * len(SEARCH_COLUMNS):
+        raise MeasureError(f"{path}: {data.shape[1] // 2} vectors, expected {len(SEARCH_COLUMNS)}")
+    record = {"time": data[:, 0]}
+    for number, name in enumerate(SEARCH_COLUMNS, start=1):
+        record[name] = measure.column(data, number)[1]
+    return record
+
+
+def verdict(final):
+    """1 when the search found the static flag code, started two below it without an early flag, and finished."""
+    flag_code = 4 * final["fc2"] + 2 * final["fc1"] + final["fc0"]
+    result = 4 * final["r2"] + 2 * final["r1"] + final["r0"]
+    good = (final["fin"] and final["fseen"] and flag_code >= 2 and final["done"] and final["found"]
+            and result == flag_code and not final["early"])
+    return int(bool(good)), flag_code, result
+
+
+def code_steps(record, vdd):
+    """DET - DREF at the end of each hold of the tail code, in code order as the run went."""
+    bits = [(record[name] > vdd / 2).astype(int) for name in ("code2", "code1", "code0")]
+    code = 4 * bits[0] + 2 * bits[1] + bits[2]
+    changes = np.nonzero(np.diff(code))[0]
+    ends = list(changes) + [code.size - 1]
+    difference = record["det"] - record["dref"]
+    return [(int(code[end]), float(difference[end])) for end in ends]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of the macro testbench from its ngspice records.")
+    parser.add_argument("folder", help="the run folder that holds macro_power.txt, macro_harmonic.txt, macro_search.txt")
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    arguments = parser.parse_args(argv)
+    folder = Path(arguments.folder)
+    try:
+        if not arguments.vdd > 0:
+            raise MeasureError("the supply voltage is unknown (give --vdd or SIGNOFF_VDD)")
+        f_power, amp_power, pout = rf_figures(folder / "macro_power.txt", "power")
+        f_harmonic, amp_harmonic, hd2 = rf_figures(folder / "macro_harmonic.txt", "harmonic")
+        record = read_search(folder / "macro_search.txt")
+        code_ok, flag_code, result = verdict(levels(record, OBSERVED, 0.5))
+        steps = code_steps(record, arguments.vdd)
+    except MeasureError as error:
+        print(f"macro_post.py: {error}", file=sys.stderr)
+        return 1
+
+    print(f"f_code0_band3_ghz = {f_power / 1e9:.6g}")
+    print(f"amp_code0_band3_v = {amp_power:.6g}")
+    print(f"f_code7_band0_ghz = {f_harmonic / 1e9:.6g}")
+    print(f"amp_code7_band0_v = {amp_harmonic:.6g}")
+    print(f"pout_dbm = {pout:.6g}")
+    print(f"hd2_dbc = {hd2:.6g}")
+    print(f"flag_code = {flag_code}")
+    print(f"shifted_code = {result}")
+    for number, (code, difference) in enumerate(steps, start=1):
+        print(f"det_step{number:02d}_code{code}_mv = {difference * 1e3:.5g}")
+    print(f"code_ok = {code_ok}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,130 @@
+import sys
+from pathlib import Path
+
+from sheet import Sheet
+
+OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parents[1]
+
+P = dict(
+    pair_w=96, pair_nf=24,
+    var_w=600, var_nf=120, var_cap=25, var_cap_mf=4, var_res_l=5.0,
+    trim=29.8, trim_mf=1,
+    lsb_cap=15.55, msb_cap=22.1, lsb_sw=40, msb_sw=80, bank_res_l=21,
+    ctail_mf=6, cfilt_mf=3, rfilt_l=160,
+)
+
+
+def pair(p):
+    s = Sheet("core.py")
+    s.ports([("iopin", "TANKP"), ("iopin", "TANKN"), ("iopin", "CS"), ("iopin", "VSS")])
+    w, nf = p["pair_w"], p["pair_nf"]
+    s.mos("nfet_01v8", "M1", 0, 0, w, 0.15, nf, "TANKP", "TANKN", "CS", "VSS",
+          f"{nf} fingers of 4 um, gm/2 Rp over 1.5 at CODE 0 ss -40 C in BAND 3")
+    s.mos("nfet_01v8", "M2", 300, 0, w, 0.15, nf, "TANKN", "TANKP", "CS", "VSS",
+          "same as M1, interdigitated with it")
+    s.mos("nfet_01v8", "MD1", 0, 200, 8, 0.15, 2, "CS", "VSS", "CS", "VSS",
+          "end dummy, shares the outer CS diffusion")
+    s.mos("nfet_01v8", "MD2", 300, 200, 8, 0.15, 2, "CS", "VSS", "CS", "VSS",
+          "end dummy, shares the outer CS diffusion")
+    return s
+
+
+def inverter(s, name, x, y, a, z, wn=1, wp=2):
+    s.mos("pfet_01v8_lvt", f"MP{name}", x, y, wp, 0.35, 1, z, a, "VDD", "VDD",
+          "lvt so that the gate still pulls up at ss 1.62 V -40 C")
+    s.mos("nfet_01v8", f"MN{name}", x, y + 120, wn, 0.15, 1, z, a, "VSS", "VSS", "logic size")
+
+
+def nand(s, name, x, y, a, b, z):
+    s.mos("pfet_01v8_lvt", f"MPA{name}", x, y, 2, 0.35, 1, z, a, "VDD", "VDD", "logic size, lvt for ss")
+    s.mos("pfet_01v8_lvt", f"MPB{name}", x + 200, y, 2, 0.35, 1, z, b, "VDD", "VDD", "logic size, lvt for ss")
+    s.mos("nfet_01v8", f"MNA{name}", x, y + 120, 2, 0.15, 1, z, a, f"NS{name}", "VSS", "two in series, so doubled")
+    s.mos("nfet_01v8", f"MNB{name}", x, y + 240, 2, 0.15, 1, f"NS{name}", b, "VSS", "VSS", "two in series, so doubled")
+
+
+def tail(p):
+    s = Sheet("core.py")
+    s.ports([("iopin", "TD"), ("iopin", "NBIAS"), ("iopin", "IREF"), ("ipin", "EN"), ("ipin", "CODE0"),
+             ("ipin", "CODE1"), ("ipin", "CODE2"), ("iopin", "VDD"), ("iopin", "VSS")])
+    s.text("BIAS AND GATE FILTER", 0, -560)
+    s.res("RIN", 0, -400, 1, 1.9, "IREF", "NBIAS", "VSS", "about 1 kohm between the pad and the diode")
+    s.mos("nfet_01v8", "MREF", 200, -400, 5, 0.5, 5, "NBIAS", "NBIAS", "VSS", "VSS",
+          "unit reference, 5 fingers of 1 um at 5 uA each")
+    s.res("RFILT", 400, -400, 0.35, p["rfilt_l"], "NBIAS", "NBF", "VSS",
+          "about 160 kohm, pole near 100 kHz with CFILT and the leg gates")
+    s.cap("CFILT", 600, -400, 30, 30, p["cfilt_mf"], "NBF", "VSS", "5.5 pF, stays charged while EN is low")
+    s.cap("CTAIL", 800, -400, 30, 30, p["ctail_mf"], "TD", "VSS", "11 pF, shunts the tail noise at 2f0")
+
+    s.text("BASE LEG", 0, -160)
+    s.mos("nfet_01v8", "MSWB", 0, 0, 120, 0.15, 30, "TD", "SWB", "XB", "VSS",
+          "switch, about 25 mV drop at ss at its 3 mA")
+    s.mos("nfet_01v8", "MTB", 0, 200, 600, 0.5, 600, "XB", "NBF", "VSS", "VSS",
+          "600 unit fingers, 3 mA, start-up loop gain at CODE 0")
+
+    # Code legs steer their current to TD or to VDD, so that a code step never moves the
+    # mirror's drain and kicks the filtered gate, which would take microseconds to recover.
+    s.text("STEERED CODE LEGS", 400, -160)
+    x = 400
+    for bit, fingers in enumerate((36, 72, 144)):
+        width = fingers // 9 * 2
+        s.mos("nfet_01v8", f"MSW{bit}", x, 0, width, 0.15, width // 2, "TD", f"SW{bit}", f"X{bit}", "VSS",
+              f"to TD, about 25 mV drop at ss at {fingers * 5 / 1000:g} mA")
+        s.mos("nfet_01v8", f"MDP{bit}", x + 200, 0, width, 0.15, width // 2, "VDD", f"DP{bit}", f"X{bit}", "VSS",
+              "to VDD while the bit is low, same size as the TD switch")
+        s.mos("nfet_01v8", f"MT{bit}", x, 200, fingers, 0.5, fingers, f"X{bit}", "NBF", "VSS", "VSS",
+              f"{fingers} unit fingers, {fingers * 5 / 1000:g} mA, so a step of the code moves the tank by about 30 mV")
+        x += 400
+
+    s.text("ENABLE AND CODE LOGIC", 0, 440)
+    inverter(s, "E1", 0, 600, "EN", "ENB")
+    inverter(s, "E2", 200, 600, "ENB", "SWB", wn=2, wp=4)
+    x = 400
+    for bit in range(3):
+        nand(s, f"C{bit}", x, 600, "EN", f"CODE{bit}", f"NC{bit}")
+        inverter(s, f"C{bit}", x + 400, 600, f"NC{bit}", f"SW{bit}", wn=2, wp=4)
+        nand(s, f"D{bit}", x, 1000, "EN", f"NC{bit}", f"ND{bit}")
+        inverter(s, f"D{bit}", x + 400, 1000, f"ND{bit}", f"DP{bit}", wn=2, wp=4)
+        x += 600
+    return s
+
+
+def varactor(p):
+    s = Sheet("core.py")
+    s.ports([("iopin", "TANKP"), ("iopin", "TANKN"), ("ipin", "VTUNE"), ("iopin", "VSS")])
+    for side, x in (("P", 0), ("N", 400)):
+        s.mos("nfet_01v8", f"MV{side}", x, 0, p["var_w"], 0.5, p["var_nf"], "VSS", f"VG{side}", "VSS", "VSS",
+              "inversion-mode varactor, L 0.5 um keeps Q near 60 in depletion")
+        s.res(f"RV{side}", x, -200, 1, p["var_res_l"], "VTUNE", f"VG{side}", "VSS",
+              "about 2 kohm, low FM noise")
+        s.cap(f"CV{side}", x + 150, -200, p["var_cap"], p["var_cap"], p["var_cap_mf"], f"VG{side}", f"TANK{side}",
+              "coupling cap, twice the varactor at 1.4 V so the gate sees most of the swing")
+        s.cap(f"CT{side}", x + 250, -200, p["trim"], p["trim"], p["trim_mf"], f"TANK{side}", "VSS",
+              "fixed trim, sets the top of BAND 0")
+    return s
+
+
+def bandbank(p):
+    s = Sheet("core.py")
+    s.ports([("iopin", "TANKP"), ("iopin", "TANKN"), ("ipin", "BAND0"), ("ipin", "BAND1"),
+             ("iopin", "VDD"), ("iopin", "VSS")])
+    bits = [(0, p["lsb_cap"], p["lsb_sw"], "0.23 pF differential step"),
+            (1, p["msb_cap"], p["msb_sw"], "0.46 pF differential step")]
+    x = 0
+    for bit, cap, wsw, step in bits:
+        s.cap(f"CP{bit}", x, 0, cap, cap, 1, f"SP{bit}", "TANKP", step)
+        s.cap(f"CN{bit}", x + 300, 0, cap, cap, 1, f"SN{bit}", "TANKN", step)
+        s.mos("nfet_01v8", f"MS{bit}", x + 150, 150, wsw, 0.15, wsw // 4, f"SP{bit}", f"G{bit}", f"SN{bit}", "VSS",
+              "on-state Q near 30, small off capacitance")
+        s.res(f"RP{bit}", x, 300, 0.35, p["bank_res_l"], f"SP{bit}", f"NB{bit}", "VSS",
+              "20 kohm, holds the off switch at VDD under the swing")
+        s.res(f"RN{bit}", x + 300, 300, 0.35, p["bank_res_l"], f"SN{bit}", f"NB{bit}", "VSS",
+              "20 kohm, holds the off switch at VDD under the swing")
+        inverter(s, f"B{bit}A", x, 500, f"BAND{bit}", f"NB{bit}")
+        inverter(s, f"B{bit}B", x + 200, 500, f"NB{bit}", f"G{bit}")
+        x += 800
+    return s
+
+
+if __name__ == "__main__":
+    for cell in (pair, tail, varactor, bandbank):
+        cell(P).write(OUT / f"{cell.__name__}.sch")
