@@ -4,7 +4,7 @@ MBARO-tank macro with its sequencer: output power, second harmonic, flag code se
 .include spice/core.spice
 .include spice/mbaro_tank.spice
 
-.param vtune=0.8 vb=1.0 a_threshold=0.7
+.param vtune=0.8 vb=1.0 a_threshold=0.58
 .param vref={vb + a_threshold/2}
 
 * SUPPLY AND TESTER SOURCES
@@ -74,7 +74,7 @@ robs_fin fin 0 1meg
 + v(sdo) v(done) v(fc2) v(fc1) v(fc0) v(fseen) v(r2) v(r1) v(r0) v(found) v(early) v(fin)
 
 .control
-tran 1n 4.6u 0 6p
+tran 1n 5u 0 6p
 
 * RF windows: output power at CODE 0 BAND 3, second harmonic at CODE 7 BAND 0
 let index = vector(length(time))

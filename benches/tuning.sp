@@ -32,8 +32,7 @@ xcore tankp tankn cs td vtune band0 band1 code0 code1 code2 en iref nbias vdd 0 
 ikick tankp tankn pulse(0 0.1m 1n 100p 100p 100p 1)
 
 * TANK LOADS
-* The buffer drives its bias tees, pads and 50 ohm loads. The detector input is stood in
-* for by MIM loads of its budget (0.06 pF a side) until that cell exists.
+* The buffer drives its bias tees, pads and 50 ohm loads, and the detector its comparator.
 xbuffer tankp tankn outp outn nbias en vdd 0 buffer
 cpadp outp 0 0.3p
 lteep vdd outp 100n
@@ -43,9 +42,13 @@ cpadn outn 0 0.3p
 lteen vdd outn 100n
 cdcn outn loadn 50p
 rloadn loadn 0 50
-xdetp tankp 0 sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
-xdetn tankn 0 sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33
-* xdetload tankp tankn vb vref det dref dth nbias vdd 0 detector
+vb vb_src 0 1.0
+rvb vb_src vb 1k
+vref vref_src 0 1.35
+rvref vref_src vref 1k
+xdetector tankp tankn vb vref det dref dth nbias vdd 0 detector
+xcomparator det dth flag nbias vdd 0 comparator
+cflag flag 0 10f
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module macro_tester #(
-    parameter int SEARCH_BAND = 2,
+    parameter int SEARCH_BAND = 3,
     parameter int HOLD_NS = 200,  // static hold at each code before FLAG is read
     parameter int MAX_CLOCKS = 60  // search clocks before the tester gives up
 ) (

@@ -54,6 +54,10 @@ def tail(p):
           "about 160 kohm, pole near 100 kHz with CFILT and the leg gates")
     s.cap("CFILT", 600, -400, 30, 30, p["cfilt_mf"], "NBF", "VSS", "5.5 pF, stays charged while EN is low")
     s.cap("CTAIL", 800, -400, 30, 30, p["ctail_mf"], "TD", "VSS", "11 pF, shunts the tail noise at 2f0")
+    # The leg drains rise as EN turns the legs on and pull the filtered gate up through Cgd, which
+    # the filter would take microseconds to recover. ENB falls at the same edge and pulls it back.
+    s.cap("CKICK", 1000, -400, 9.22, 9.22, 1, "NBF", "ENB",
+          "0.17 pF, cancels the leg charge step on NBF within 5% at every corner; bottom plate on the logic net")
 
     s.text("BASE LEG", 0, -160)
     s.mos("nfet_01v8", "MSWB", 0, 0, 120, 0.15, 30, "TD", "SWB", "XB", "VSS",
@@ -65,14 +69,14 @@ def tail(p):
     # mirror's drain and kicks the filtered gate, which would take microseconds to recover.
     s.text("STEERED CODE LEGS", 400, -160)
     x = 400
-    for bit, fingers in enumerate((36, 72, 144)):
+    for bit, fingers in enumerate((60, 120, 240)):
         width = fingers // 9 * 2
         s.mos("nfet_01v8", f"MSW{bit}", x, 0, width, 0.15, width // 2, "TD", f"SW{bit}", f"X{bit}", "VSS",
               f"to TD, about 25 mV drop at ss at {fingers * 5 / 1000:g} mA")
         s.mos("nfet_01v8", f"MDP{bit}", x + 200, 0, width, 0.15, width // 2, "VDD", f"DP{bit}", f"X{bit}", "VSS",
               "to VDD while the bit is low, same size as the TD switch")
         s.mos("nfet_01v8", f"MT{bit}", x, 200, fingers, 0.5, fingers, f"X{bit}", "NBF", "VSS", "VSS",
-              f"{fingers} unit fingers, {fingers * 5 / 1000:g} mA, so a step of the code moves the tank by about 30 mV")
+              f"{fingers} unit fingers, {fingers * 5 / 1000:g} mA, so a step of the code moves the tank by about 7%")
         x += 400
 
     s.text("ENABLE AND CODE LOGIC", 0, 440)

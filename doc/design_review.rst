@@ -1,0 +1,155 @@
+Design review
+=============
+
+The plan was reviewed before design work, and a second set of cases was raised against it
+later. Each finding below keeps its failing case, its severity, the fix taken (or the reason
+for none) and the test or run that covers it, with whether that run has been made. Runs named
+"sim" are ``signoff sim signoff/mbaro_tank.toml BENCH --corner C`` on the schematic netlists;
+all were made on 2026-12-23.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 26 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R1
+     - Comparator with a PMOS input pair at ss, 1.62 V, -40 C accepts at most about 0.4 V while
+       DET sits near 0.7 to 0.9 V, so FLAG never asserts.
+     - blocks function
+     - nfet_01v8_lvt input pair with a pfet_01v8_lvt mirror, body of the pair on its tail.
+     - Comparator input-range sweep at ss 1.62 V -40 C and ff 1.98 V 125 C, made as hand DC
+       sweeps: the DTH span of 0.57 to 0.97 V (ss) and 0.70 to 1.10 V (ff) is covered with
+       under 2 mV of systematic offset. The macro function row at ss: see the status table.
+   * - R2
+     - Detector followers with their bodies on VSS give a transfer of 0.27 to 0.36 against 0.45
+       and err by 11 to 17% over temperature.
+     - blocks detector, flag_offset
+     - Followers and replicas with their bodies on their own sources (isolated p-wells),
+       replicas at 5.5 times the follower's current density, transfer constant 0.5.
+     - detector row at tt, ss and ff (sim): worst 7.1, 6.7 and 7.2%. The plan's 3% is out of
+       reach with this sink current (design notes). The crossings ss -40 C 1.2 V and ff 125 C
+       0.4 V are inside those runs. Planted fault ``detector_replica_body`` puts a replica's
+       body back on VSS.
+   * - R3
+     - A fully switched buffer pair at CODE 7 moves its common source by about 0.24 V at 2f0,
+       and single-ended HD2 is about -16 dBc.
+     - blocks second_harmonic
+     - MIM gate dividers, a series device that isolates the tail capacitance from the common
+       source, and 0.3 pF output shunts.
+     - second_harmonic row, measured on each single-ended output at CODE 7, BAND 0 in the macro
+       bench.
+   * - R4
+     - The planned span misses 2.55 GHz at ss with high MIM and 2.30 GHz at ff with low MIM.
+     - blocks band_high, band_low
+     - Span budgeted in capacitance, tuning bench loaded by the real buffer and detector, BAND 0
+       at 0.2 V run at CODE 7.
+     - band rows at tt, ss and ff (sim): met, smallest margin 49 MHz on band_low at ff. The
+       swapped crossings (ff transistors with high MIM, ss with low MIM) are not run yet.
+   * - R5
+     - An enable that acts through the tail gate filter either settles in microseconds or
+       filters nothing, and an imbalance set at t = 0 decays before the loop gain passes 1.
+     - blocks startup
+     - EN switches every leg, the filter stays biased, the imbalance is applied at the EN edge,
+       t90 is timed from EN's 50% point. We found that the legs' drain charge still kicked the
+       filtered gate by 33 mV at the EN edge; a 0.17 pF cancelling MIM to the inverted enable
+       removed that (design notes).
+     - startup row at ss (sim), which prints the imbalance at the edge (10.0 mV).
+   * - R6
+     - With one code per clock, the synchroniser and comparator delay report k+2 or k+3, and
+       the envelope overshoot after a code step can flag one code early.
+     - blocks function
+     - Dwell of 5 clocks per code, FLAG sampled at its last edge after a two-flop synchroniser,
+       DET droop of about 3 V/us. The code legs are steered so that a code step does not kick
+       the tail.
+     - sequencer bench: late flag (250 ns), overshoot one code early and chattering flag cases
+       pass. The macro bench prints DET minus DREF at the end of every code hold.
+   * - R7
+     - A wrapping counter never raises DONE, a saturating one reports 111 for a weak tank, and a
+       typed start code lands on the flag at some corner.
+     - blocks the production screen
+     - Saturation at 7, found bit ahead of the code, DONE in every outcome, START_CODE sampled at
+       reset release, and the macro bench finds the flag code in its own deck and starts two
+       codes below it.
+     - sequencer bench: every start code against every flag code, no flag, flag at the start,
+       reset mid-search. Planted fault ``sequencer_wraps``. Macro function rows.
+   * - R8
+     - A small-signal tank capacitance misses the large-signal frequency by about 2% at the lower
+       knee at the top code.
+     - likely misses model_frequency
+     - Take tank capacitance and loss from large-signal block runs over VTUNE and amplitude.
+     - model_frequency row. Not built yet: the model is later work.
+   * - R9
+     - At ff and 125 C the varactor bias resistors' FM noise and the mirror's reference noise
+       leave 0 to 4 dB of phase-noise margin.
+     - likely misses a margin
+     - About 2 kohm per varactor gate (built), gate filter pole near 100 kHz (built, 97 kHz at
+       tt), each term printed by the Leeson estimate.
+     - phase_noise row. Not built yet: the model is later work.
+   * - R10
+     - The whole CI run may pass the 30 minute aim.
+     - likely misses the aim
+     - Pushing in one ngspice session from near the settled amplitude, faults aimed at short
+       benches (detector and sequencer).
+     - CI wall time is written in each landing's note.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 26 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - S1
+     - Loop gain budgeted at -40 C only; at slow transistors, high MIM and 125 C the gain may fall
+       below 1.
+     - blocks startup
+     - CODE 0 raised to 3.0 mA and the pair sized for both points.
+     - Small-signal loop gain at CODE 0, BAND 3 (hand deck ``t_loop.sp``): 1.88 at tt, 1.87 at
+       ss -40 C, 1.44 at ss 125 C with high MIM. A start-up run from EN at ss 125 C is not made
+       yet.
+   * - S2
+     - The amplitude was budgeted as (4/pi) I Rp; the right figure is (2/pi) I Rp, so the tank
+       would sit at 0.21 to 0.50 V.
+     - blocks the production screen
+     - Held, and the formula corrected. The measured tank Rp in the upper bands is higher than
+       the budget, so the tail runs 3.0 to 4.26 mA (not the suggested 3 to 7.2 mA, which gave
+       2.09 V at CODE 7 in BAND 0).
+     - The macro bench prints the amplitude at CODE 0, BAND 3 and CODE 7, BAND 0.
+   * - S3
+     - Output power and HD2 judged at one code, while the buffer's drive moves 3:1 over codes.
+     - blocks output_power, second_harmonic
+     - The macro bench takes output power at CODE 0, BAND 3 and HD2 at CODE 7, BAND 0; the buffer
+       divider was sized for both.
+     - output_power and second_harmonic rows at tt, ss and ff.
+   * - S4
+     - CODE is undefined in normal operation, when TEST is low.
+     - blocks normal operation
+     - CODE follows START_CODE whenever TEST is low, including after a search, and until a search
+       has loaded its start code.
+     - Sequencer bench checks CODE against START_CODE with TEST low, at reset and after a search.
+       The macro bench's static sweep runs in that mode.
+   * - S5
+     - The phase-noise estimate can't see whether the source filter works.
+     - likely misses filter_benefit
+     - Not built yet: the estimate will take the loss with the pair and filter at operating
+       amplitude and F from .noise at frozen points of the cycle, filtered and shorted.
+     - phase_noise and filter_benefit rows, with the model.
+   * - S6
+     - The flag threshold error is never measured at ss and ff.
+     - likely misses flag_offset
+     - The flag bench was run without mismatch at ss and ff at 0.4 and 1.2 V thresholds.
+     - Hand runs with ``signoff sim ... flag --samples 0 --at threshold=T``: ss 1.2% and 6.6%,
+       ff 5.7% and 8.0%. The tt mismatch run (30 samples at 0.4 V): worst 9.99%, which leaves
+       no margin.

@@ -1,0 +1,83 @@
+# MBARO-tank
+
+MBARO-tank is a 2.4 GHz differential LC VCO macro on SKY130 (sky130A) for an industrial
+wireless-sensor radio. It must stay quiet from -40 to 125 C on a 1.62 to 1.98 V supply. The core
+is a cross-coupled nfet_01v8 pair with source-node filtering: a filter coil from the pair's common
+source to the tail resonates with the common-source capacitance at twice the carrier, and a large
+MIM capacitor shunts the tail's noise, so the pair in triode stops loading the tank. A coded tail
+mirror, a varactor tank with a two-bit band bank, an open-drain 50 ohm buffer and a peak detector
+with a flag comparator surround it. A test-mode sequencer lets a production tester read the tank
+out digitally, without an RF probe.
+
+```
+                       VDD (tank coil centre tap)
+                        |
+   TANKP  +----[ tank coil 2 nH, Q 12 ]----+  TANKN
+          |        |          |            |
+          +--[ varactor ]--[ band bank ]---+------> buffer ----> OUTP, OUTN (open drain, 50 ohm)
+          |    VTUNE          BAND[1:0]    |
+          +----------[ cross-coupled pair ]+------> detector --> DET, DREF
+                            | CS                       |  VB, VREF
+                     [ filter coil, Q 8 ]              +-------> comparator --> FLAG
+                            | TD                                                 |
+             IREF --> [ tail mirror + Ctail ] <-- CODE[2:0] <-- sequencer <-------+
+                        EN                      CLK RST_N TEST START_CODE  --> SDO, DONE
+```
+
+## Results
+
+Schematic netlists with estimated wire loads, on ngspice 45 with the PDK's models. Each figure
+comes from `signoff sim signoff/mbaro_tank.toml BENCH --corner C`, run on 2026-12-23, unless the
+row says otherwise. The model, layout and flow rows are not built yet and stand in
+`signoff/pending`.
+
+RESULTS_TABLE
+
+## Using it
+
+Required tools: ngspice 45, xschem, Icarus Verilog, Python 3 with NumPy and pytest, the SKY130
+PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose
+last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in
+`signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make sim` | Netlists the leaves, builds the sequencer and runs the whole macro at tt, printing its figures |
+| `make test` | Builds everything from source, runs the pytest tests and `signoff run signoff/mbaro_tank.toml` whole |
+| `bash .ci/run` | Installs what the checks use, then runs `make test` |
+
+## Ports
+
+| Port | Dir | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | one supply, also the tank coil's centre tap |
+| TANKP, TANKN, CS, TD | analog | | nodes of the lumped coils |
+| VTUNE | in | 0.2 to 1.4 V | varactor tuning, referred to VSS |
+| BAND[1:0] | in | logic | band bank code, 0 is the highest band |
+| CODE[2:0] | in | logic | tail current code from the sequencer, 3.0 mA plus 0.3 mA a step |
+| EN | in | logic | oscillator and buffer enable |
+| IREF | in | 25 uA into the macro | bias of every mirror |
+| VB, VREF | in | about 1.0 V, VB + threshold / 2 | detector bias and flag reference from the tester |
+| OUTP, OUTN | out | open drain | into 50 ohm loads through bias tees to VDD |
+| DET, DREF | out | DC | DET minus DREF is half the differential peak amplitude |
+| FLAG | out | logic | asserted while the amplitude exceeds twice (VREF - VB) |
+| CLK, RST_N, TEST, START_CODE[2:0], SDO, DONE | logic | | 10 MHz tester clock, search and serial read-out |
+
+## Test mode
+
+With TEST low, CODE follows START_CODE. When RST_N is released with TEST high, the sequencer
+loads START_CODE and holds each code for 5 clocks. FLAG passes a two-flop synchroniser and is
+sampled at the last edge of each hold. If it is low the code steps up, saturating at 7. SDO then
+carries a found bit and CODE[2:0], MSB first, one bit a clock, and DONE rises in every outcome.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf schematics, typed out by the scripts in `xschem/gen/` |
+| `spice/` | hand-written levels above the leaves: coils, core, macro |
+| `rtl/`, `tb/` | sequencer, its self-checking testbench and the tester used by the macro testbench |
+| `benches/` | ngspice testbenches, one for each figure group of the specification |
+| `scripts/` | measurement code for what the decks can't do alone, tested in `tests/` |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design notes, design review and attempt records |
