@@ -4,8 +4,9 @@ MBARO-tank macro with its sequencer: output power, second harmonic, flag code se
 .include spice/core.spice
 .include spice/mbaro_tank.spice
 
-.param vtune=0.8 vb=1.0 a_threshold=0.58
-.param vref={vb + a_threshold/2}
+.param vtune=0.8 vb=1.0
+* The tester's VREF source spans VB + 0.15 V to VB + 0.45 V in 256 steps, set by its own search.
+.param threshold_low=0.15 threshold_span=0.3
 
 * SUPPLY AND TESTER SOURCES
 vdd vdd 0 {vdd}
@@ -15,7 +16,8 @@ vtune_src vtune_src 0 {vtune}
 rtune vtune_src vtune 1k
 vb_src vb_src 0 {vb}
 rvb vb_src vb 1k
-vref_src vref_src 0 {vref}
+bvref vref_src 0 v = {vb + threshold_low} + {threshold_span/256}*(128*v(th7) + 64*v(th6) + 32*v(th5)
++ + 16*v(th4) + 8*v(th3) + 4*v(th2) + 2*v(th1) + v(th0))
 rvref vref_src vref 1k
 
 * MACRO
@@ -39,7 +41,7 @@ ikick tankn tankp pulse(0 200u 20n 50p 50p 50p 1)
 * SEQUENCER AND TESTER IN ICARUS
 aflag [flag] [flag_d] flagadc
 .model flagadc adc_bridge(in_low={vdd/2 - 0.1} in_high={vdd/2 + 0.1} rise_delay=100p fall_delay=100p)
-atester [flag_d] [en_d band1_d band0_d code2_d code1_d code0_d sdo_d done_d
+atester [flag_d] [th7_d th6_d th5_d th4_d th3_d th2_d th1_d th0_d en_d band1_d band0_d code2_d code1_d code0_d sdo_d done_d
 + fc2_d fc1_d fc0_d fseen_d r2_d r1_d r0_d found_d early_d fin_d] tester
 .model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/macro_tester.vvp"]
 
@@ -53,7 +55,16 @@ rcode2 code2_s code2 1k
 rcode1 code1_s code1 1k
 rcode0 code0_s code0 1k
 
-* Tester observations as 0/1 V levels.
+* Tester threshold code and observations as 0/1 V levels.
+athreshold [th7_d th6_d th5_d th4_d th3_d th2_d th1_d th0_d] [th7 th6 th5 th4 th3 th2 th1 th0] observe
+rth7 th7 0 1meg
+rth6 th6 0 1meg
+rth5 th5 0 1meg
+rth4 th4 0 1meg
+rth3 th3 0 1meg
+rth2 th2 0 1meg
+rth1 th1 0 1meg
+rth0 th0 0 1meg
 aobserve [sdo_d done_d fc2_d fc1_d fc0_d fseen_d r2_d r1_d r0_d found_d early_d fin_d]
 + [sdo done fc2 fc1 fc0 fseen r2 r1 r0 found early fin] observe
 .model observe dac_bridge(out_low=0 out_high=1 t_rise=100p t_fall=100p)
@@ -70,18 +81,18 @@ robs_found found 0 1meg
 robs_early early 0 1meg
 robs_fin fin 0 1meg
 
-.save v(tankp) v(tankn) v(loadp) v(loadn) v(det) v(dref) v(flag) v(code2) v(code1) v(code0)
+.save v(vref) v(vb) v(tankp) v(tankn) v(loadp) v(loadn) v(det) v(dref) v(flag) v(code2) v(code1) v(code0)
 + v(sdo) v(done) v(fc2) v(fc1) v(fc0) v(fseen) v(r2) v(r1) v(r0) v(found) v(early) v(fin)
 
 .control
-tran 1n 5u 0 6p
+tran 1n 5.5u 0 6p
 
 * RF windows: output power at CODE 0 BAND 3, second harmonic at CODE 7 BAND 0
 let index = vector(length(time))
-meas tran ipa find index at=240n
-meas tran ipb find index at=390n
-meas tran iha find index at=640n
-meas tran ihb find index at=790n
+meas tran ipa find index at=150n
+meas tran ipb find index at=250n
+meas tran iha find index at=400n
+meas tran ihb find index at=500n
 let power_first = floor(ipa)
 let power_last = floor(ipb)
 let harmonic_first = floor(iha)
@@ -105,6 +116,9 @@ wrdata macro_harmonic.txt loadp loadn tank
 setplot tran1
 linearize v(det) v(dref) v(flag) v(code2) v(code1) v(code0) v(sdo) v(done) v(fc2) v(fc1) v(fc0) v(fseen) v(r2) v(r1) v(r0) v(found) v(early) v(fin)
 wrdata macro_search.txt v(det) v(dref) v(flag) v(code2) v(code1) v(code0) v(sdo) v(done) v(fc2) v(fc1) v(fc0) v(fseen) v(r2) v(r1) v(r0) v(found) v(early) v(fin)
+setplot tran1
+let threshold = v(vref) - v(vb)
+meas tran threshold_v find threshold at=5.49u
 .endc
 
 .end

@@ -18,6 +18,27 @@ off with a time constant of 1.6 us. Every code step did the same on a smaller sc
 - A 0.17 pF MIM from the filtered gate to the inverted enable cancels the charge of the
   enable edge. The residual error is under 5% at tt, ss and ff (same deck).
 
+Tail current drifting after each code step
+------------------------------------------
+
+In the first whole-macro runs the detector output still moved by about 6 mV between 300 and
+500 ns after a code step, a third of one code's step (macro bench at tt, 2026-12-23). The
+search and the tester's static sweep then disagreed by one code. TD moves by tens of
+millivolts with the tail current, and that step reaches the filtered mirror gate through the
+legs' gate-drain capacitance, to recover with the filter's 1.6 us time constant. Four
+10.5 pF MOS capacitors now load the filtered gate and the filter resistor fell from 160 to
+31 kohm, which keeps the pole near 100 kHz and cuts the kick about sixfold. The enable kick
+after cancellation is now 1.2 mV on the gate, 0.5% of the current (tail cell at tt).
+
+A fixed flag threshold across corners
+-------------------------------------
+
+With one VREF for every corner, the flag code in BAND 3 came out as 4 at tt, 6 at ss and 1 at
+ff (macro bench, 2026-12-23). The tank amplitude at a given code moves by about 20% between
+ss and ff, while a code step moves it by only 7%. The testbench's tester now sets VREF the
+way a production tester would: it measures the detector output at CODE 3 and CODE 4 with a
+successive-approximation search of its own VREF source, and sets VREF halfway between them.
+
 Tank amplitude far above the detector range
 -------------------------------------------
 
@@ -25,9 +46,10 @@ With the tail at 3.0 mA plus 0.6 mA a step, the differential peak reached 2.09 V
 in BAND 0 at tt (tuning bench, 2026-12-23), which overstresses the pair's gate and drain and
 drives the buffer into hard switching. The tank's parallel resistance in the upper bands is
 near the coil's own, about 450 ohm, not the 270 ohm that the budget assumed. The code range
-was cut to 3.0 mA plus 0.18 mA a step (4.26 mA at CODE 7). CODE 0 keeps its 3.0 mA for the
-start-up loop gain. The amplitude now runs from about 0.66 V (CODE 0, BAND 3) to 1.36 V
-(CODE 7, BAND 0).
+was cut to 3.0 mA plus 0.3 mA a step (5.1 mA at CODE 7). CODE 0 keeps its 3.0 mA for the
+start-up loop gain. BAND 0 is limited by the supply rather than the current, so the top codes
+add little there, and the amplitude runs from about 0.47 V (CODE 0, BAND 3) to 1.28 V
+(CODE 7, BAND 0) at tt (macro bench, 2026-12-23).
 
 First band plan too high
 ------------------------

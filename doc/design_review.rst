@@ -26,7 +26,7 @@ Review of the plan
      - nfet_01v8_lvt input pair with a pfet_01v8_lvt mirror, body of the pair on its tail.
      - Comparator input-range sweep at ss 1.62 V -40 C and ff 1.98 V 125 C, made as hand DC
        sweeps: the DTH span of 0.57 to 0.97 V (ss) and 0.70 to 1.10 V (ff) is covered with
-       under 2 mV of systematic offset. The macro function row at ss: see the status table.
+       under 2 mV of systematic offset. The macro bench's function row is met at ss (sim).
    * - R2
      - Detector followers with their bodies on VSS give a transfer of 0.27 to 0.36 against 0.45
        and err by 11 to 17% over temperature.
@@ -44,14 +44,16 @@ Review of the plan
      - MIM gate dividers, a series device that isolates the tail capacitance from the common
        source, and 0.3 pF output shunts.
      - second_harmonic row, measured on each single-ended output at CODE 7, BAND 0 in the macro
-       bench.
+       bench (sim): -23.9 dBc at tt, -24.2 at ss, -23.1 at ff.
    * - R4
      - The planned span misses 2.55 GHz at ss with high MIM and 2.30 GHz at ff with low MIM.
      - blocks band_high, band_low
      - Span budgeted in capacitance, tuning bench loaded by the real buffer and detector, BAND 0
        at 0.2 V run at CODE 7.
      - band rows at tt, ss and ff (sim): met, smallest margin 49 MHz on band_low at ff. The
-       swapped crossings (ff transistors with high MIM, ss with low MIM) are not run yet.
+       crossings were run by hand on signoff's ss and ff decks with the MIM and resistor corner
+       swapped: ff transistors with high MIM give 2.061 to 2.658 GHz with 51 MHz of overlap, ss
+       transistors with low MIM 2.251 to 2.946 GHz with 134 MHz. Both meet the rows.
    * - R5
      - An enable that acts through the tail gate filter either settles in microseconds or
        filters nothing, and an imbalance set at t = 0 decays before the loop gain passes 1.
@@ -69,7 +71,8 @@ Review of the plan
        DET droop of about 3 V/us. The code legs are steered so that a code step does not kick
        the tail.
      - sequencer bench: late flag (250 ns), overshoot one code early and chattering flag cases
-       pass. The macro bench prints DET minus DREF at the end of every code hold.
+       pass. The macro bench prints DET minus DREF at the end of every code hold: the static holds
+       and the search agree within 2 mV at tt, ss and ff (sim), against about 19 mV a code.
    * - R7
      - A wrapping counter never raises DONE, a saturating one reports 111 for a weak tank, and a
        typed start code lands on the flag at some corner.
@@ -78,7 +81,10 @@ Review of the plan
        reset release, and the macro bench finds the flag code in its own deck and starts two
        codes below it.
      - sequencer bench: every start code against every flag code, no flag, flag at the start,
-       reset mid-search. Planted fault ``sequencer_wraps``. Macro function rows.
+       reset mid-search. Planted fault ``sequencer_wraps``. Macro function rows met at tt, ss and
+       ff (sim). The testbench's tester measures DET at CODE 3 and 4 by a search of its own VREF
+       and sets VREF between them, because one fixed VREF put the flag code at 1 at ff and 6 at
+       ss.
    * - R8
      - A small-signal tank capacitance misses the large-signal frequency by about 2% at the lower
        knee at the top code.
@@ -117,22 +123,26 @@ Second review of the plan
      - blocks startup
      - CODE 0 raised to 3.0 mA and the pair sized for both points.
      - Small-signal loop gain at CODE 0, BAND 3 (hand deck ``t_loop.sp``): 1.88 at tt, 1.87 at
-       ss -40 C, 1.44 at ss 125 C with high MIM. A start-up run from EN at ss 125 C is not made
-       yet.
+       ss -40 C, 1.44 at ss 125 C with high MIM. Start-up from EN at ss, high MIM, 125 C
+       (``signoff sim ... startup --corner ss --at temp=125``): t90 20.2 ns against 13.1 ns at
+       -40 C.
    * - S2
      - The amplitude was budgeted as (4/pi) I Rp; the right figure is (2/pi) I Rp, so the tank
        would sit at 0.21 to 0.50 V.
      - blocks the production screen
      - Held, and the formula corrected. The measured tank Rp in the upper bands is higher than
-       the budget, so the tail runs 3.0 to 4.26 mA (not the suggested 3 to 7.2 mA, which gave
+       the budget, so the tail runs 3.0 to 5.1 mA (not the suggested 3 to 7.2 mA, which gave
        2.09 V at CODE 7 in BAND 0).
-     - The macro bench prints the amplitude at CODE 0, BAND 3 and CODE 7, BAND 0.
+     - The macro bench prints the amplitude at CODE 0, BAND 3 and CODE 7, BAND 0 (sim): 0.44 and
+       1.23 V at tt, 0.38 and 1.11 V at ss, 0.49 and 1.36 V at ff. Both ends leave 0.4 to 1.2 V at
+       some corner, so the case stays open on the pending list.
    * - S3
      - Output power and HD2 judged at one code, while the buffer's drive moves 3:1 over codes.
      - blocks output_power, second_harmonic
      - The macro bench takes output power at CODE 0, BAND 3 and HD2 at CODE 7, BAND 0; the buffer
        divider was sized for both.
-     - output_power and second_harmonic rows at tt, ss and ff.
+     - output_power and second_harmonic rows at tt, ss and ff (sim): at least -14.2 dBm and at
+       most -23.1 dBc.
    * - S4
      - CODE is undefined in normal operation, when TEST is low.
      - blocks normal operation

@@ -3,10 +3,13 @@
 
 module macro_tester #(
     parameter int SEARCH_BAND = 3,
-    parameter int HOLD_NS = 200,  // static hold at each code before FLAG is read
+    parameter int HOLD_NS = 300,  // static hold at each code, read at the same delay as the sequencer's sample
+    parameter int STEP_NS = 60,  // settling of one step of the threshold search
+    parameter int LOW_CODE = 3,  // the threshold is set between the detector outputs of these two codes
     parameter int MAX_CLOCKS = 60  // search clocks before the tester gives up
 ) (
     input  logic       flag,
+    output logic [7:0] threshold,    // code of the tester's VREF source
     output logic       en,
     output logic [1:0] band,
     output logic [2:0] code,
@@ -37,11 +40,23 @@ module macro_tester #(
 
   always #50 clk = ~clk;
 
+  // Successive approximation of the threshold at which FLAG turns over at the present code.
+  task automatic measure_detector(output logic [7:0] level);
+    level = 0;
+    for (int bit_index = 7; bit_index >= 0; bit_index--) begin
+      threshold = level | (8'd1 << bit_index);
+      #(STEP_NS);
+      if (flag === 1'b1) level = threshold;
+    end
+  endtask
+
   initial begin
     logic [3:0] history;
+    logic [7:0] low_level, high_level;
     int clocks;
 
     en = 0;
+    threshold = 8'd255;
     band = 2'd3;
     flag_code = 0;
     flag_seen = 0;
@@ -54,14 +69,23 @@ module macro_tester #(
     #20 en = 1;
 
     // SECOND HARMONIC AT CODE 7, BAND 0
-    #380;
+    #230;
     band = 2'd0;
     start_code = 3'd7;
 
-    // STATIC SWEEP IN NORMAL OPERATION
-    #400;
+    // THRESHOLD BETWEEN THE DETECTOR OUTPUTS OF TWO CODES
+    #250;
     band = 2'(SEARCH_BAND);
-    for (int value = 0; value < 8 && !flag_seen; value++) begin
+    start_code = 3'(LOW_CODE);
+    #(HOLD_NS);
+    measure_detector(low_level);
+    start_code = 3'(LOW_CODE + 1);
+    #(HOLD_NS);
+    measure_detector(high_level);
+    threshold = 8'((int'(low_level) + int'(high_level) + 1) / 2);
+
+    // STATIC SWEEP IN NORMAL OPERATION
+    for (int value = LOW_CODE; value < 8 && !flag_seen; value++) begin
       start_code = 3'(value);
       #(HOLD_NS);
       if (flag === 1'b1) begin

@@ -26,8 +26,8 @@ C {devices/lab_pin.sym} 220 -430 0 1 {name=l4 lab=NBIAS}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l5 lab=NBIAS}
 C {devices/lab_pin.sym} 220 -370 0 1 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 220 -400 0 1 {name=l7 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 -400 0 0 {name=RFILT W=0.35 L=160 model=res_high_po spiceprefix=X mult=1}
-T {about 160 kohm, pole near 100 kHz with CFILT and the leg gates} 440 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 -400 0 0 {name=RFILT W=0.35 L=31 model=res_high_po spiceprefix=X mult=1}
+T {about 31 kohm, pole near 100 kHz with CFILT, the MOS caps and the leg gates} 440 -420 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 -430 0 0 {name=l8 lab=NBIAS}
 C {devices/lab_pin.sym} 400 -370 0 0 {name=l9 lab=NBF}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l10 lab=VSS}
@@ -35,320 +35,344 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -400 0 0 {name=CFILT W=30 L=30 MF=3 model=
 T {5.5 pF, stays charged while EN is low} 640 -420 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 -430 0 0 {name=l11 lab=NBF}
 C {devices/lab_pin.sym} 600 -370 0 0 {name=l12 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -700 0 0 {name=MCF0 L=12 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {10.5 pF MOS cap in inversion, four of them hold the filtered gate against TD steps} 660 -720 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 -730 0 1 {name=l13 lab=VSS}
+C {devices/lab_pin.sym} 580 -700 0 0 {name=l14 lab=NBF}
+C {devices/lab_pin.sym} 620 -670 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 620 -700 0 1 {name=l16 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -700 0 0 {name=MCF1 L=12 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {10.5 pF MOS cap in inversion, four of them hold the filtered gate against TD steps} 860 -720 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 -730 0 1 {name=l17 lab=VSS}
+C {devices/lab_pin.sym} 780 -700 0 0 {name=l18 lab=NBF}
+C {devices/lab_pin.sym} 820 -670 0 1 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 820 -700 0 1 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -700 0 0 {name=MCF2 L=12 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {10.5 pF MOS cap in inversion, four of them hold the filtered gate against TD steps} 1060 -720 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1020 -730 0 1 {name=l21 lab=VSS}
+C {devices/lab_pin.sym} 980 -700 0 0 {name=l22 lab=NBF}
+C {devices/lab_pin.sym} 1020 -670 0 1 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 1020 -700 0 1 {name=l24 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -700 0 0 {name=MCF3 L=12 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {10.5 pF MOS cap in inversion, four of them hold the filtered gate against TD steps} 1260 -720 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 -730 0 1 {name=l25 lab=VSS}
+C {devices/lab_pin.sym} 1180 -700 0 0 {name=l26 lab=NBF}
+C {devices/lab_pin.sym} 1220 -670 0 1 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 1220 -700 0 1 {name=l28 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -400 0 0 {name=CTAIL W=30 L=30 MF=6 model=cap_mim_m3_1 spiceprefix=X}
 T {11 pF, shunts the tail noise at 2f0} 840 -420 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 800 -430 0 0 {name=l13 lab=TD}
-C {devices/lab_pin.sym} 800 -370 0 0 {name=l14 lab=VSS}
+C {devices/lab_pin.sym} 800 -430 0 0 {name=l29 lab=TD}
+C {devices/lab_pin.sym} 800 -370 0 0 {name=l30 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=CKICK W=9.22 L=9.22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {0.17 pF, cancels the leg charge step on NBF within 5% at every corner; bottom plate on the logic net} 1040 -420 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1000 -430 0 0 {name=l15 lab=NBF}
-C {devices/lab_pin.sym} 1000 -370 0 0 {name=l16 lab=ENB}
+C {devices/lab_pin.sym} 1000 -430 0 0 {name=l31 lab=NBF}
+C {devices/lab_pin.sym} 1000 -370 0 0 {name=l32 lab=ENB}
 T {BASE LEG} 0 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MSWB L=0.15 W=120 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {switch, about 25 mV drop at ss at its 3 mA} 60 -20 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l17 lab=TD}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l18 lab=SWB}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l19 lab=XB}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l20 lab=VSS}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l33 lab=TD}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l34 lab=SWB}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l35 lab=XB}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l36 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MTB L=0.5 W=600 nf=600 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {600 unit fingers, 3 mA, start-up loop gain at CODE 0} 60 180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l21 lab=XB}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l22 lab=NBF}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l23 lab=VSS}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l24 lab=VSS}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l37 lab=XB}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l38 lab=NBF}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l40 lab=VSS}
 T {STEERED CODE LEGS} 400 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MSW0 L=0.15 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {to TD, about 25 mV drop at ss at 0.3 mA} 460 -20 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l25 lab=TD}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l26 lab=SW0}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l27 lab=X0}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l28 lab=VSS}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l41 lab=TD}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l42 lab=SW0}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l43 lab=X0}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l44 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MDP0 L=0.15 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {to VDD while the bit is low, same size as the TD switch} 660 -20 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l29 lab=VDD}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l30 lab=DP0}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l31 lab=X0}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l32 lab=VSS}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l45 lab=VDD}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l46 lab=DP0}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l47 lab=X0}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l48 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MT0 L=0.5 W=60 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {60 unit fingers, 0.3 mA, so a step of the code moves the tank by about 7%} 460 180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 420 170 0 1 {name=l33 lab=X0}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l34 lab=NBF}
-C {devices/lab_pin.sym} 420 230 0 1 {name=l35 lab=VSS}
-C {devices/lab_pin.sym} 420 200 0 1 {name=l36 lab=VSS}
+C {devices/lab_pin.sym} 420 170 0 1 {name=l49 lab=X0}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l50 lab=NBF}
+C {devices/lab_pin.sym} 420 230 0 1 {name=l51 lab=VSS}
+C {devices/lab_pin.sym} 420 200 0 1 {name=l52 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MSW1 L=0.15 W=26 nf=13 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {to TD, about 25 mV drop at ss at 0.6 mA} 860 -20 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l37 lab=TD}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l38 lab=SW1}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l39 lab=X1}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l40 lab=VSS}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l53 lab=TD}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l54 lab=SW1}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l55 lab=X1}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l56 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MDP1 L=0.15 W=26 nf=13 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {to VDD while the bit is low, same size as the TD switch} 1060 -20 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l41 lab=VDD}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l42 lab=DP1}
-C {devices/lab_pin.sym} 1020 30 0 1 {name=l43 lab=X1}
-C {devices/lab_pin.sym} 1020 0 0 1 {name=l44 lab=VSS}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l57 lab=VDD}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l58 lab=DP1}
+C {devices/lab_pin.sym} 1020 30 0 1 {name=l59 lab=X1}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=l60 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MT1 L=0.5 W=120 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {120 unit fingers, 0.6 mA, so a step of the code moves the tank by about 7%} 860 180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 820 170 0 1 {name=l45 lab=X1}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l46 lab=NBF}
-C {devices/lab_pin.sym} 820 230 0 1 {name=l47 lab=VSS}
-C {devices/lab_pin.sym} 820 200 0 1 {name=l48 lab=VSS}
+C {devices/lab_pin.sym} 820 170 0 1 {name=l61 lab=X1}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l62 lab=NBF}
+C {devices/lab_pin.sym} 820 230 0 1 {name=l63 lab=VSS}
+C {devices/lab_pin.sym} 820 200 0 1 {name=l64 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MSW2 L=0.15 W=52 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {to TD, about 25 mV drop at ss at 1.2 mA} 1260 -20 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l49 lab=TD}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l50 lab=SW2}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l51 lab=X2}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l52 lab=VSS}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l65 lab=TD}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l66 lab=SW2}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l67 lab=X2}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l68 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MDP2 L=0.15 W=52 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {to VDD while the bit is low, same size as the TD switch} 1460 -20 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1420 -30 0 1 {name=l53 lab=VDD}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l54 lab=DP2}
-C {devices/lab_pin.sym} 1420 30 0 1 {name=l55 lab=X2}
-C {devices/lab_pin.sym} 1420 0 0 1 {name=l56 lab=VSS}
+C {devices/lab_pin.sym} 1420 -30 0 1 {name=l69 lab=VDD}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l70 lab=DP2}
+C {devices/lab_pin.sym} 1420 30 0 1 {name=l71 lab=X2}
+C {devices/lab_pin.sym} 1420 0 0 1 {name=l72 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MT2 L=0.5 W=240 nf=240 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {240 unit fingers, 1.2 mA, so a step of the code moves the tank by about 7%} 1260 180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1220 170 0 1 {name=l57 lab=X2}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l58 lab=NBF}
-C {devices/lab_pin.sym} 1220 230 0 1 {name=l59 lab=VSS}
-C {devices/lab_pin.sym} 1220 200 0 1 {name=l60 lab=VSS}
+C {devices/lab_pin.sym} 1220 170 0 1 {name=l73 lab=X2}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l74 lab=NBF}
+C {devices/lab_pin.sym} 1220 230 0 1 {name=l75 lab=VSS}
+C {devices/lab_pin.sym} 1220 200 0 1 {name=l76 lab=VSS}
 T {ENABLE AND CODE LOGIC} 0 440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MPE1 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt so that the gate still pulls up at ss 1.62 V -40 C} 60 580 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l61 lab=ENB}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l62 lab=EN}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l63 lab=VDD}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l64 lab=VDD}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l77 lab=ENB}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l78 lab=EN}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l79 lab=VDD}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l80 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=MNE1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {logic size} 60 700 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 690 0 1 {name=l65 lab=ENB}
-C {devices/lab_pin.sym} -20 720 0 0 {name=l66 lab=EN}
-C {devices/lab_pin.sym} 20 750 0 1 {name=l67 lab=VSS}
-C {devices/lab_pin.sym} 20 720 0 1 {name=l68 lab=VSS}
+C {devices/lab_pin.sym} 20 690 0 1 {name=l81 lab=ENB}
+C {devices/lab_pin.sym} -20 720 0 0 {name=l82 lab=EN}
+C {devices/lab_pin.sym} 20 750 0 1 {name=l83 lab=VSS}
+C {devices/lab_pin.sym} 20 720 0 1 {name=l84 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 600 0 0 {name=MPE2 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt so that the gate still pulls up at ss 1.62 V -40 C} 260 580 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 630 0 1 {name=l69 lab=SWB}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l70 lab=ENB}
-C {devices/lab_pin.sym} 220 570 0 1 {name=l71 lab=VDD}
-C {devices/lab_pin.sym} 220 600 0 1 {name=l72 lab=VDD}
+C {devices/lab_pin.sym} 220 630 0 1 {name=l85 lab=SWB}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l86 lab=ENB}
+C {devices/lab_pin.sym} 220 570 0 1 {name=l87 lab=VDD}
+C {devices/lab_pin.sym} 220 600 0 1 {name=l88 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 720 0 0 {name=MNE2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {logic size} 260 700 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 220 690 0 1 {name=l73 lab=SWB}
-C {devices/lab_pin.sym} 180 720 0 0 {name=l74 lab=ENB}
-C {devices/lab_pin.sym} 220 750 0 1 {name=l75 lab=VSS}
-C {devices/lab_pin.sym} 220 720 0 1 {name=l76 lab=VSS}
+C {devices/lab_pin.sym} 220 690 0 1 {name=l89 lab=SWB}
+C {devices/lab_pin.sym} 180 720 0 0 {name=l90 lab=ENB}
+C {devices/lab_pin.sym} 220 750 0 1 {name=l91 lab=VSS}
+C {devices/lab_pin.sym} 220 720 0 1 {name=l92 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=MPAC0 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {logic size, lvt for ss} 460 580 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 420 630 0 1 {name=l77 lab=NC0}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l78 lab=EN}
-C {devices/lab_pin.sym} 420 570 0 1 {name=l79 lab=VDD}
-C {devices/lab_pin.sym} 420 600 0 1 {name=l80 lab=VDD}
+C {devices/lab_pin.sym} 420 630 0 1 {name=l93 lab=NC0}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l94 lab=EN}
+C {devices/lab_pin.sym} 420 570 0 1 {name=l95 lab=VDD}
+C {devices/lab_pin.sym} 420 600 0 1 {name=l96 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 600 0 0 {name=MPBC0 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {logic size, lvt for ss} 660 580 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 630 0 1 {name=l81 lab=NC0}
-C {devices/lab_pin.sym} 580 600 0 0 {name=l82 lab=CODE0}
-C {devices/lab_pin.sym} 620 570 0 1 {name=l83 lab=VDD}
-C {devices/lab_pin.sym} 620 600 0 1 {name=l84 lab=VDD}
+C {devices/lab_pin.sym} 620 630 0 1 {name=l97 lab=NC0}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l98 lab=CODE0}
+C {devices/lab_pin.sym} 620 570 0 1 {name=l99 lab=VDD}
+C {devices/lab_pin.sym} 620 600 0 1 {name=l100 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 400 720 0 0 {name=MNAC0 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {two in series, so doubled} 460 700 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 420 690 0 1 {name=l85 lab=NC0}
-C {devices/lab_pin.sym} 380 720 0 0 {name=l86 lab=EN}
-C {devices/lab_pin.sym} 420 750 0 1 {name=l87 lab=NSC0}
-C {devices/lab_pin.sym} 420 720 0 1 {name=l88 lab=VSS}
+C {devices/lab_pin.sym} 420 690 0 1 {name=l101 lab=NC0}
+C {devices/lab_pin.sym} 380 720 0 0 {name=l102 lab=EN}
+C {devices/lab_pin.sym} 420 750 0 1 {name=l103 lab=NSC0}
+C {devices/lab_pin.sym} 420 720 0 1 {name=l104 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 840 0 0 {name=MNBC0 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {two in series, so doubled} 460 820 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 420 810 0 1 {name=l89 lab=NSC0}
-C {devices/lab_pin.sym} 380 840 0 0 {name=l90 lab=CODE0}
-C {devices/lab_pin.sym} 420 870 0 1 {name=l91 lab=VSS}
-C {devices/lab_pin.sym} 420 840 0 1 {name=l92 lab=VSS}
+C {devices/lab_pin.sym} 420 810 0 1 {name=l105 lab=NSC0}
+C {devices/lab_pin.sym} 380 840 0 0 {name=l106 lab=CODE0}
+C {devices/lab_pin.sym} 420 870 0 1 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 420 840 0 1 {name=l108 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=MPC0 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt so that the gate still pulls up at ss 1.62 V -40 C} 860 580 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 820 630 0 1 {name=l93 lab=SW0}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l94 lab=NC0}
-C {devices/lab_pin.sym} 820 570 0 1 {name=l95 lab=VDD}
-C {devices/lab_pin.sym} 820 600 0 1 {name=l96 lab=VDD}
+C {devices/lab_pin.sym} 820 630 0 1 {name=l109 lab=SW0}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l110 lab=NC0}
+C {devices/lab_pin.sym} 820 570 0 1 {name=l111 lab=VDD}
+C {devices/lab_pin.sym} 820 600 0 1 {name=l112 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 800 720 0 0 {name=MNC0 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {logic size} 860 700 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 820 690 0 1 {name=l97 lab=SW0}
-C {devices/lab_pin.sym} 780 720 0 0 {name=l98 lab=NC0}
-C {devices/lab_pin.sym} 820 750 0 1 {name=l99 lab=VSS}
-C {devices/lab_pin.sym} 820 720 0 1 {name=l100 lab=VSS}
+C {devices/lab_pin.sym} 820 690 0 1 {name=l113 lab=SW0}
+C {devices/lab_pin.sym} 780 720 0 0 {name=l114 lab=NC0}
+C {devices/lab_pin.sym} 820 750 0 1 {name=l115 lab=VSS}
+C {devices/lab_pin.sym} 820 720 0 1 {name=l116 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=MPAD0 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {logic size, lvt for ss} 460 980 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 420 1030 0 1 {name=l101 lab=ND0}
-C {devices/lab_pin.sym} 380 1000 0 0 {name=l102 lab=EN}
-C {devices/lab_pin.sym} 420 970 0 1 {name=l103 lab=VDD}
-C {devices/lab_pin.sym} 420 1000 0 1 {name=l104 lab=VDD}
+C {devices/lab_pin.sym} 420 1030 0 1 {name=l117 lab=ND0}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=l118 lab=EN}
+C {devices/lab_pin.sym} 420 970 0 1 {name=l119 lab=VDD}
+C {devices/lab_pin.sym} 420 1000 0 1 {name=l120 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=MPBD0 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {logic size, lvt for ss} 660 980 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 1030 0 1 {name=l105 lab=ND0}
-C {devices/lab_pin.sym} 580 1000 0 0 {name=l106 lab=NC0}
-C {devices/lab_pin.sym} 620 970 0 1 {name=l107 lab=VDD}
-C {devices/lab_pin.sym} 620 1000 0 1 {name=l108 lab=VDD}
+C {devices/lab_pin.sym} 620 1030 0 1 {name=l121 lab=ND0}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l122 lab=NC0}
+C {devices/lab_pin.sym} 620 970 0 1 {name=l123 lab=VDD}
+C {devices/lab_pin.sym} 620 1000 0 1 {name=l124 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1120 0 0 {name=MNAD0 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {two in series, so doubled} 460 1100 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 420 1090 0 1 {name=l109 lab=ND0}
-C {devices/lab_pin.sym} 380 1120 0 0 {name=l110 lab=EN}
-C {devices/lab_pin.sym} 420 1150 0 1 {name=l111 lab=NSD0}
-C {devices/lab_pin.sym} 420 1120 0 1 {name=l112 lab=VSS}
+C {devices/lab_pin.sym} 420 1090 0 1 {name=l125 lab=ND0}
+C {devices/lab_pin.sym} 380 1120 0 0 {name=l126 lab=EN}
+C {devices/lab_pin.sym} 420 1150 0 1 {name=l127 lab=NSD0}
+C {devices/lab_pin.sym} 420 1120 0 1 {name=l128 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1240 0 0 {name=MNBD0 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {two in series, so doubled} 460 1220 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 420 1210 0 1 {name=l113 lab=NSD0}
-C {devices/lab_pin.sym} 380 1240 0 0 {name=l114 lab=NC0}
-C {devices/lab_pin.sym} 420 1270 0 1 {name=l115 lab=VSS}
-C {devices/lab_pin.sym} 420 1240 0 1 {name=l116 lab=VSS}
+C {devices/lab_pin.sym} 420 1210 0 1 {name=l129 lab=NSD0}
+C {devices/lab_pin.sym} 380 1240 0 0 {name=l130 lab=NC0}
+C {devices/lab_pin.sym} 420 1270 0 1 {name=l131 lab=VSS}
+C {devices/lab_pin.sym} 420 1240 0 1 {name=l132 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1000 0 0 {name=MPD0 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt so that the gate still pulls up at ss 1.62 V -40 C} 860 980 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 820 1030 0 1 {name=l117 lab=DP0}
-C {devices/lab_pin.sym} 780 1000 0 0 {name=l118 lab=ND0}
-C {devices/lab_pin.sym} 820 970 0 1 {name=l119 lab=VDD}
-C {devices/lab_pin.sym} 820 1000 0 1 {name=l120 lab=VDD}
+C {devices/lab_pin.sym} 820 1030 0 1 {name=l133 lab=DP0}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=l134 lab=ND0}
+C {devices/lab_pin.sym} 820 970 0 1 {name=l135 lab=VDD}
+C {devices/lab_pin.sym} 820 1000 0 1 {name=l136 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1120 0 0 {name=MND0 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {logic size} 860 1100 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 820 1090 0 1 {name=l121 lab=DP0}
-C {devices/lab_pin.sym} 780 1120 0 0 {name=l122 lab=ND0}
-C {devices/lab_pin.sym} 820 1150 0 1 {name=l123 lab=VSS}
-C {devices/lab_pin.sym} 820 1120 0 1 {name=l124 lab=VSS}
+C {devices/lab_pin.sym} 820 1090 0 1 {name=l137 lab=DP0}
+C {devices/lab_pin.sym} 780 1120 0 0 {name=l138 lab=ND0}
+C {devices/lab_pin.sym} 820 1150 0 1 {name=l139 lab=VSS}
+C {devices/lab_pin.sym} 820 1120 0 1 {name=l140 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 600 0 0 {name=MPAC1 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {logic size, lvt for ss} 1060 580 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 630 0 1 {name=l125 lab=NC1}
-C {devices/lab_pin.sym} 980 600 0 0 {name=l126 lab=EN}
-C {devices/lab_pin.sym} 1020 570 0 1 {name=l127 lab=VDD}
-C {devices/lab_pin.sym} 1020 600 0 1 {name=l128 lab=VDD}
+C {devices/lab_pin.sym} 1020 630 0 1 {name=l141 lab=NC1}
+C {devices/lab_pin.sym} 980 600 0 0 {name=l142 lab=EN}
+C {devices/lab_pin.sym} 1020 570 0 1 {name=l143 lab=VDD}
+C {devices/lab_pin.sym} 1020 600 0 1 {name=l144 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MPBC1 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {logic size, lvt for ss} 1260 580 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1220 630 0 1 {name=l129 lab=NC1}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l130 lab=CODE1}
-C {devices/lab_pin.sym} 1220 570 0 1 {name=l131 lab=VDD}
-C {devices/lab_pin.sym} 1220 600 0 1 {name=l132 lab=VDD}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=l145 lab=NC1}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l146 lab=CODE1}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l147 lab=VDD}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=l148 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 720 0 0 {name=MNAC1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {two in series, so doubled} 1060 700 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 690 0 1 {name=l133 lab=NC1}
-C {devices/lab_pin.sym} 980 720 0 0 {name=l134 lab=EN}
-C {devices/lab_pin.sym} 1020 750 0 1 {name=l135 lab=NSC1}
-C {devices/lab_pin.sym} 1020 720 0 1 {name=l136 lab=VSS}
+C {devices/lab_pin.sym} 1020 690 0 1 {name=l149 lab=NC1}
+C {devices/lab_pin.sym} 980 720 0 0 {name=l150 lab=EN}
+C {devices/lab_pin.sym} 1020 750 0 1 {name=l151 lab=NSC1}
+C {devices/lab_pin.sym} 1020 720 0 1 {name=l152 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 840 0 0 {name=MNBC1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {two in series, so doubled} 1060 820 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 810 0 1 {name=l137 lab=NSC1}
-C {devices/lab_pin.sym} 980 840 0 0 {name=l138 lab=CODE1}
-C {devices/lab_pin.sym} 1020 870 0 1 {name=l139 lab=VSS}
-C {devices/lab_pin.sym} 1020 840 0 1 {name=l140 lab=VSS}
+C {devices/lab_pin.sym} 1020 810 0 1 {name=l153 lab=NSC1}
+C {devices/lab_pin.sym} 980 840 0 0 {name=l154 lab=CODE1}
+C {devices/lab_pin.sym} 1020 870 0 1 {name=l155 lab=VSS}
+C {devices/lab_pin.sym} 1020 840 0 1 {name=l156 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 600 0 0 {name=MPC1 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt so that the gate still pulls up at ss 1.62 V -40 C} 1460 580 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1420 630 0 1 {name=l141 lab=SW1}
-C {devices/lab_pin.sym} 1380 600 0 0 {name=l142 lab=NC1}
-C {devices/lab_pin.sym} 1420 570 0 1 {name=l143 lab=VDD}
-C {devices/lab_pin.sym} 1420 600 0 1 {name=l144 lab=VDD}
+C {devices/lab_pin.sym} 1420 630 0 1 {name=l157 lab=SW1}
+C {devices/lab_pin.sym} 1380 600 0 0 {name=l158 lab=NC1}
+C {devices/lab_pin.sym} 1420 570 0 1 {name=l159 lab=VDD}
+C {devices/lab_pin.sym} 1420 600 0 1 {name=l160 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 720 0 0 {name=MNC1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {logic size} 1460 700 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1420 690 0 1 {name=l145 lab=SW1}
-C {devices/lab_pin.sym} 1380 720 0 0 {name=l146 lab=NC1}
-C {devices/lab_pin.sym} 1420 750 0 1 {name=l147 lab=VSS}
-C {devices/lab_pin.sym} 1420 720 0 1 {name=l148 lab=VSS}
+C {devices/lab_pin.sym} 1420 690 0 1 {name=l161 lab=SW1}
+C {devices/lab_pin.sym} 1380 720 0 0 {name=l162 lab=NC1}
+C {devices/lab_pin.sym} 1420 750 0 1 {name=l163 lab=VSS}
+C {devices/lab_pin.sym} 1420 720 0 1 {name=l164 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1000 0 0 {name=MPAD1 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {logic size, lvt for ss} 1060 980 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 1030 0 1 {name=l149 lab=ND1}
-C {devices/lab_pin.sym} 980 1000 0 0 {name=l150 lab=EN}
-C {devices/lab_pin.sym} 1020 970 0 1 {name=l151 lab=VDD}
-C {devices/lab_pin.sym} 1020 1000 0 1 {name=l152 lab=VDD}
+C {devices/lab_pin.sym} 1020 1030 0 1 {name=l165 lab=ND1}
+C {devices/lab_pin.sym} 980 1000 0 0 {name=l166 lab=EN}
+C {devices/lab_pin.sym} 1020 970 0 1 {name=l167 lab=VDD}
+C {devices/lab_pin.sym} 1020 1000 0 1 {name=l168 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=MPBD1 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {logic size, lvt for ss} 1260 980 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1220 1030 0 1 {name=l153 lab=ND1}
-C {devices/lab_pin.sym} 1180 1000 0 0 {name=l154 lab=NC1}
-C {devices/lab_pin.sym} 1220 970 0 1 {name=l155 lab=VDD}
-C {devices/lab_pin.sym} 1220 1000 0 1 {name=l156 lab=VDD}
+C {devices/lab_pin.sym} 1220 1030 0 1 {name=l169 lab=ND1}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=l170 lab=NC1}
+C {devices/lab_pin.sym} 1220 970 0 1 {name=l171 lab=VDD}
+C {devices/lab_pin.sym} 1220 1000 0 1 {name=l172 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1120 0 0 {name=MNAD1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {two in series, so doubled} 1060 1100 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 1090 0 1 {name=l157 lab=ND1}
-C {devices/lab_pin.sym} 980 1120 0 0 {name=l158 lab=EN}
-C {devices/lab_pin.sym} 1020 1150 0 1 {name=l159 lab=NSD1}
-C {devices/lab_pin.sym} 1020 1120 0 1 {name=l160 lab=VSS}
+C {devices/lab_pin.sym} 1020 1090 0 1 {name=l173 lab=ND1}
+C {devices/lab_pin.sym} 980 1120 0 0 {name=l174 lab=EN}
+C {devices/lab_pin.sym} 1020 1150 0 1 {name=l175 lab=NSD1}
+C {devices/lab_pin.sym} 1020 1120 0 1 {name=l176 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1240 0 0 {name=MNBD1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {two in series, so doubled} 1060 1220 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 1210 0 1 {name=l161 lab=NSD1}
-C {devices/lab_pin.sym} 980 1240 0 0 {name=l162 lab=NC1}
-C {devices/lab_pin.sym} 1020 1270 0 1 {name=l163 lab=VSS}
-C {devices/lab_pin.sym} 1020 1240 0 1 {name=l164 lab=VSS}
+C {devices/lab_pin.sym} 1020 1210 0 1 {name=l177 lab=NSD1}
+C {devices/lab_pin.sym} 980 1240 0 0 {name=l178 lab=NC1}
+C {devices/lab_pin.sym} 1020 1270 0 1 {name=l179 lab=VSS}
+C {devices/lab_pin.sym} 1020 1240 0 1 {name=l180 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1000 0 0 {name=MPD1 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt so that the gate still pulls up at ss 1.62 V -40 C} 1460 980 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1420 1030 0 1 {name=l165 lab=DP1}
-C {devices/lab_pin.sym} 1380 1000 0 0 {name=l166 lab=ND1}
-C {devices/lab_pin.sym} 1420 970 0 1 {name=l167 lab=VDD}
-C {devices/lab_pin.sym} 1420 1000 0 1 {name=l168 lab=VDD}
+C {devices/lab_pin.sym} 1420 1030 0 1 {name=l181 lab=DP1}
+C {devices/lab_pin.sym} 1380 1000 0 0 {name=l182 lab=ND1}
+C {devices/lab_pin.sym} 1420 970 0 1 {name=l183 lab=VDD}
+C {devices/lab_pin.sym} 1420 1000 0 1 {name=l184 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1120 0 0 {name=MND1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {logic size} 1460 1100 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1420 1090 0 1 {name=l169 lab=DP1}
-C {devices/lab_pin.sym} 1380 1120 0 0 {name=l170 lab=ND1}
-C {devices/lab_pin.sym} 1420 1150 0 1 {name=l171 lab=VSS}
-C {devices/lab_pin.sym} 1420 1120 0 1 {name=l172 lab=VSS}
+C {devices/lab_pin.sym} 1420 1090 0 1 {name=l185 lab=DP1}
+C {devices/lab_pin.sym} 1380 1120 0 0 {name=l186 lab=ND1}
+C {devices/lab_pin.sym} 1420 1150 0 1 {name=l187 lab=VSS}
+C {devices/lab_pin.sym} 1420 1120 0 1 {name=l188 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 600 0 0 {name=MPAC2 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {logic size, lvt for ss} 1660 580 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1620 630 0 1 {name=l173 lab=NC2}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=l174 lab=EN}
-C {devices/lab_pin.sym} 1620 570 0 1 {name=l175 lab=VDD}
-C {devices/lab_pin.sym} 1620 600 0 1 {name=l176 lab=VDD}
+C {devices/lab_pin.sym} 1620 630 0 1 {name=l189 lab=NC2}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l190 lab=EN}
+C {devices/lab_pin.sym} 1620 570 0 1 {name=l191 lab=VDD}
+C {devices/lab_pin.sym} 1620 600 0 1 {name=l192 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 600 0 0 {name=MPBC2 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {logic size, lvt for ss} 1860 580 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 630 0 1 {name=l177 lab=NC2}
-C {devices/lab_pin.sym} 1780 600 0 0 {name=l178 lab=CODE2}
-C {devices/lab_pin.sym} 1820 570 0 1 {name=l179 lab=VDD}
-C {devices/lab_pin.sym} 1820 600 0 1 {name=l180 lab=VDD}
+C {devices/lab_pin.sym} 1820 630 0 1 {name=l193 lab=NC2}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l194 lab=CODE2}
+C {devices/lab_pin.sym} 1820 570 0 1 {name=l195 lab=VDD}
+C {devices/lab_pin.sym} 1820 600 0 1 {name=l196 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 720 0 0 {name=MNAC2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {two in series, so doubled} 1660 700 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1620 690 0 1 {name=l181 lab=NC2}
-C {devices/lab_pin.sym} 1580 720 0 0 {name=l182 lab=EN}
-C {devices/lab_pin.sym} 1620 750 0 1 {name=l183 lab=NSC2}
-C {devices/lab_pin.sym} 1620 720 0 1 {name=l184 lab=VSS}
+C {devices/lab_pin.sym} 1620 690 0 1 {name=l197 lab=NC2}
+C {devices/lab_pin.sym} 1580 720 0 0 {name=l198 lab=EN}
+C {devices/lab_pin.sym} 1620 750 0 1 {name=l199 lab=NSC2}
+C {devices/lab_pin.sym} 1620 720 0 1 {name=l200 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 840 0 0 {name=MNBC2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {two in series, so doubled} 1660 820 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1620 810 0 1 {name=l185 lab=NSC2}
-C {devices/lab_pin.sym} 1580 840 0 0 {name=l186 lab=CODE2}
-C {devices/lab_pin.sym} 1620 870 0 1 {name=l187 lab=VSS}
-C {devices/lab_pin.sym} 1620 840 0 1 {name=l188 lab=VSS}
+C {devices/lab_pin.sym} 1620 810 0 1 {name=l201 lab=NSC2}
+C {devices/lab_pin.sym} 1580 840 0 0 {name=l202 lab=CODE2}
+C {devices/lab_pin.sym} 1620 870 0 1 {name=l203 lab=VSS}
+C {devices/lab_pin.sym} 1620 840 0 1 {name=l204 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 600 0 0 {name=MPC2 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt so that the gate still pulls up at ss 1.62 V -40 C} 2060 580 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2020 630 0 1 {name=l189 lab=SW2}
-C {devices/lab_pin.sym} 1980 600 0 0 {name=l190 lab=NC2}
-C {devices/lab_pin.sym} 2020 570 0 1 {name=l191 lab=VDD}
-C {devices/lab_pin.sym} 2020 600 0 1 {name=l192 lab=VDD}
+C {devices/lab_pin.sym} 2020 630 0 1 {name=l205 lab=SW2}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l206 lab=NC2}
+C {devices/lab_pin.sym} 2020 570 0 1 {name=l207 lab=VDD}
+C {devices/lab_pin.sym} 2020 600 0 1 {name=l208 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 720 0 0 {name=MNC2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {logic size} 2060 700 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2020 690 0 1 {name=l193 lab=SW2}
-C {devices/lab_pin.sym} 1980 720 0 0 {name=l194 lab=NC2}
-C {devices/lab_pin.sym} 2020 750 0 1 {name=l195 lab=VSS}
-C {devices/lab_pin.sym} 2020 720 0 1 {name=l196 lab=VSS}
+C {devices/lab_pin.sym} 2020 690 0 1 {name=l209 lab=SW2}
+C {devices/lab_pin.sym} 1980 720 0 0 {name=l210 lab=NC2}
+C {devices/lab_pin.sym} 2020 750 0 1 {name=l211 lab=VSS}
+C {devices/lab_pin.sym} 2020 720 0 1 {name=l212 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1000 0 0 {name=MPAD2 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {logic size, lvt for ss} 1660 980 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1620 1030 0 1 {name=l197 lab=ND2}
-C {devices/lab_pin.sym} 1580 1000 0 0 {name=l198 lab=EN}
-C {devices/lab_pin.sym} 1620 970 0 1 {name=l199 lab=VDD}
-C {devices/lab_pin.sym} 1620 1000 0 1 {name=l200 lab=VDD}
+C {devices/lab_pin.sym} 1620 1030 0 1 {name=l213 lab=ND2}
+C {devices/lab_pin.sym} 1580 1000 0 0 {name=l214 lab=EN}
+C {devices/lab_pin.sym} 1620 970 0 1 {name=l215 lab=VDD}
+C {devices/lab_pin.sym} 1620 1000 0 1 {name=l216 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1000 0 0 {name=MPBD2 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {logic size, lvt for ss} 1860 980 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 1030 0 1 {name=l201 lab=ND2}
-C {devices/lab_pin.sym} 1780 1000 0 0 {name=l202 lab=NC2}
-C {devices/lab_pin.sym} 1820 970 0 1 {name=l203 lab=VDD}
-C {devices/lab_pin.sym} 1820 1000 0 1 {name=l204 lab=VDD}
+C {devices/lab_pin.sym} 1820 1030 0 1 {name=l217 lab=ND2}
+C {devices/lab_pin.sym} 1780 1000 0 0 {name=l218 lab=NC2}
+C {devices/lab_pin.sym} 1820 970 0 1 {name=l219 lab=VDD}
+C {devices/lab_pin.sym} 1820 1000 0 1 {name=l220 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1120 0 0 {name=MNAD2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {two in series, so doubled} 1660 1100 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1620 1090 0 1 {name=l205 lab=ND2}
-C {devices/lab_pin.sym} 1580 1120 0 0 {name=l206 lab=EN}
-C {devices/lab_pin.sym} 1620 1150 0 1 {name=l207 lab=NSD2}
-C {devices/lab_pin.sym} 1620 1120 0 1 {name=l208 lab=VSS}
+C {devices/lab_pin.sym} 1620 1090 0 1 {name=l221 lab=ND2}
+C {devices/lab_pin.sym} 1580 1120 0 0 {name=l222 lab=EN}
+C {devices/lab_pin.sym} 1620 1150 0 1 {name=l223 lab=NSD2}
+C {devices/lab_pin.sym} 1620 1120 0 1 {name=l224 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1240 0 0 {name=MNBD2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {two in series, so doubled} 1660 1220 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1620 1210 0 1 {name=l209 lab=NSD2}
-C {devices/lab_pin.sym} 1580 1240 0 0 {name=l210 lab=NC2}
-C {devices/lab_pin.sym} 1620 1270 0 1 {name=l211 lab=VSS}
-C {devices/lab_pin.sym} 1620 1240 0 1 {name=l212 lab=VSS}
+C {devices/lab_pin.sym} 1620 1210 0 1 {name=l225 lab=NSD2}
+C {devices/lab_pin.sym} 1580 1240 0 0 {name=l226 lab=NC2}
+C {devices/lab_pin.sym} 1620 1270 0 1 {name=l227 lab=VSS}
+C {devices/lab_pin.sym} 1620 1240 0 1 {name=l228 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1000 0 0 {name=MPD2 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt so that the gate still pulls up at ss 1.62 V -40 C} 2060 980 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2020 1030 0 1 {name=l213 lab=DP2}
-C {devices/lab_pin.sym} 1980 1000 0 0 {name=l214 lab=ND2}
-C {devices/lab_pin.sym} 2020 970 0 1 {name=l215 lab=VDD}
-C {devices/lab_pin.sym} 2020 1000 0 1 {name=l216 lab=VDD}
+C {devices/lab_pin.sym} 2020 1030 0 1 {name=l229 lab=DP2}
+C {devices/lab_pin.sym} 1980 1000 0 0 {name=l230 lab=ND2}
+C {devices/lab_pin.sym} 2020 970 0 1 {name=l231 lab=VDD}
+C {devices/lab_pin.sym} 2020 1000 0 1 {name=l232 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1120 0 0 {name=MND2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {logic size} 2060 1100 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2020 1090 0 1 {name=l217 lab=DP2}
-C {devices/lab_pin.sym} 1980 1120 0 0 {name=l218 lab=ND2}
-C {devices/lab_pin.sym} 2020 1150 0 1 {name=l219 lab=VSS}
-C {devices/lab_pin.sym} 2020 1120 0 1 {name=l220 lab=VSS}
+C {devices/lab_pin.sym} 2020 1090 0 1 {name=l233 lab=DP2}
+C {devices/lab_pin.sym} 1980 1120 0 0 {name=l234 lab=ND2}
+C {devices/lab_pin.sym} 2020 1150 0 1 {name=l235 lab=VSS}
+C {devices/lab_pin.sym} 2020 1120 0 1 {name=l236 lab=VSS}

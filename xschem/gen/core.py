@@ -10,7 +10,7 @@ P = dict(
     var_w=600, var_nf=120, var_cap=25, var_cap_mf=4, var_res_l=5.0,
     trim=29.8, trim_mf=1,
     lsb_cap=15.55, msb_cap=22.1, lsb_sw=40, msb_sw=80, bank_res_l=21,
-    ctail_mf=6, cfilt_mf=3, rfilt_l=160,
+    ctail_mf=6, cfilt_mf=3, rfilt_l=31,
 )
 
 
@@ -51,8 +51,13 @@ def tail(p):
     s.mos("nfet_01v8", "MREF", 200, -400, 5, 0.5, 5, "NBIAS", "NBIAS", "VSS", "VSS",
           "unit reference, 5 fingers of 1 um at 5 uA each")
     s.res("RFILT", 400, -400, 0.35, p["rfilt_l"], "NBIAS", "NBF", "VSS",
-          "about 160 kohm, pole near 100 kHz with CFILT and the leg gates")
+          "about 31 kohm, pole near 100 kHz with CFILT, the MOS caps and the leg gates")
     s.cap("CFILT", 600, -400, 30, 30, p["cfilt_mf"], "NBF", "VSS", "5.5 pF, stays charged while EN is low")
+    # TD moves by tens of millivolts with each code step and reaches the filtered gate through
+    # the legs' gate-drain capacitance. The node is made large so that the kick stays near 0.2%.
+    for index in range(4):
+        s.mos("nfet_01v8", f"MCF{index}", 600 + 200 * index, -700, 100, 12, 10, "VSS", "NBF", "VSS", "VSS",
+              "10.5 pF MOS cap in inversion, four of them hold the filtered gate against TD steps")
     s.cap("CTAIL", 800, -400, 30, 30, p["ctail_mf"], "TD", "VSS", "11 pF, shunts the tail noise at 2f0")
     # The leg drains rise as EN turns the legs on and pull the filtered gate up through Cgd, which
     # the filter would take microseconds to recover. ENB falls at the same edge and pulls it back.
