@@ -49,7 +49,7 @@ row says otherwise. The model, layout and flow rows are not built yet and stand 
 | Model frequency against the extracted core | at most 1% | not built | | | model |
 
 The flag figure comes from `signoff sim signoff/mbaro_tank.toml flag --samples 30` (worst of 30
-samples, mean 3.1%), which leaves no margin. The macro bench also prints the tank amplitude: 0.44 V at
+samples, mean 3.1%), and `bash .ci/run` on 2026-12-24 gave the same. It leaves no margin. The macro bench also prints the tank amplitude: 0.44 V at
 CODE 0, BAND 3 and 1.23 V at CODE 7, BAND 0 at tt, 0.38 V and 1.11 V at ss, 0.49 V and 1.36 V at
 ff. The tester in that bench sets VREF halfway between the detector outputs of CODE 3 and CODE 4,
 so the flag code is 4 at every corner.
