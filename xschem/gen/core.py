@@ -54,7 +54,8 @@ def tail(p):
           "about 31 kohm, pole near 100 kHz with CFILT, the MOS caps and the leg gates")
     s.cap("CFILT", 600, -400, 30, 30, p["cfilt_mf"], "NBF", "VSS", "5.5 pF, stays charged while EN is low")
     # TD moves by tens of millivolts with each code step and reaches the filtered gate through
-    # the legs' gate-drain capacitance. The node is made large so that the kick stays near 0.2%.
+    # the legs' gate-drain capacitance. The node is made about six times larger, so the kick shrinks
+    # in proportion.
     for index in range(4):
         s.mos("nfet_01v8", f"MCF{index}", 600 + 200 * index, -700, 100, 12, 10, "VSS", "NBF", "VSS", "VSS",
               "10.5 pF MOS cap in inversion, four of them hold the filtered gate against TD steps")
