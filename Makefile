@@ -5,9 +5,12 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := pair tail varactor bandbank buffer detector comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN := pair tail varactor bandbank
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist rtl sim test pytest signoff clean sequencer-bench
+.PHONY: all netlist layout rtl sim test pytest signoff clean sequencer-bench
 
 all: netlist rtl
 
@@ -21,6 +24,15 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* for $<"; exit 1; }
+
+# CORE LAYOUT
+# Each script draws one leaf with the kit's device generators and writes CELL.gds in build/layout.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
 
 # SEQUENCER
 rtl: build/rtl/mbaro_seq.vvp build/rtl/mbaro_seq_tb.vvp build/rtl/macro_tester.vvp
