@@ -10,7 +10,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist layout rtl sim test pytest signoff clean sequencer-bench
+.PHONY: all netlist layout rtl sim test pytest signoff clean sequencer-bench crossings kv
 
 all: netlist rtl
 
@@ -53,8 +53,11 @@ sim: netlist rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: netlist rtl pytest
-	signoff run signoff/mbaro_tank.toml
+# Every configuration in signoff/ runs whole, and each one's verdict counts.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: netlist layout rtl pytest
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build
@@ -66,3 +69,23 @@ sequencer-bench: build/rtl/mbaro_seq_tb.vvp
 build/rtl/macro_tester.vvp: rtl/mbaro_seq.sv tb/macro_tester.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# CROSSINGS AND TUNING GAIN, OUTSIDE CI
+# Each block's shortest bench at every crossing of design/runs.toml, then the table in doc/.
+# Runs of one bench share a folder, so a bench's crossings run one after another.
+CROSSINGS := ss_hv_cold ff_lv_hot ss_lv_hot ss_low_passives ff_high_passives
+CROSSING_BENCHES := tuning startup detector flag buffer
+
+crossings: $(CROSSING_BENCHES:%=crossings-%)
+	$(PYTHON) scripts/crossings_table.py build/crossings $(CROSSING_BENCHES) --out doc/crossings.md
+
+crossings-%: netlist
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  rm -f build/crossings/$*.$$corner.md; \
+	  signoff sim design/runs.toml $* --corner $$corner > build/crossings/$*.$$corner.log 2>&1; \
+	  cp build/signoff/runs.sim.$*/spec/table.md build/crossings/$*.$$corner.md 2>/dev/null || true; \
+	done
+
+kv: netlist
+	signoff sim design/runs.toml kv --corner tt

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import buffer_post  # noqa: E402
 import macro_post  # noqa: E402
 import startup_post  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -170,3 +171,22 @@ def test_macro_cli_fails_on_a_short_search_record(tmp_path):
     t = np.arange(0, 10e-9, 1e-9)
     write_wrdata(tmp_path / "macro_search.txt", t, t, t)
     assert macro_post.main([str(tmp_path), "--vdd", "1.8"]) == 1
+
+
+# BUFFER BENCH
+
+def test_buffer_cli_prints_power_and_harmonic(tmp_path, capsys):
+    power_file(tmp_path / "buffer_power.txt", (-11.0, -30.0), (-13.0, -28.0))
+    power_file(tmp_path / "buffer_harmonic.txt", (-8.0, -22.0), (-9.0, -27.0))
+    assert buffer_post.main([str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["pout_dbm"]) == pytest.approx(-13.0, abs=0.2)
+    assert float(figures["hd2_dbc"]) == pytest.approx(-22.0, abs=0.3)
+
+
+def test_buffer_cli_fails_on_a_missing_or_garbled_record(tmp_path, capsys):
+    power_file(tmp_path / "buffer_power.txt", (-11.0, -30.0), (-13.0, -28.0))
+    assert buffer_post.main([str(tmp_path)]) == 1
+    (tmp_path / "buffer_harmonic.txt").write_text("0 1 2\nnot numbers\n")
+    assert buffer_post.main([str(tmp_path)]) == 1
+    assert "pout_dbm" not in capsys.readouterr().out
