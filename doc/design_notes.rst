@@ -105,3 +105,89 @@ Tools
 - Icarus 13 rejects ``inside`` and gave a wrong ``$isunknown`` on a concatenation. The RTL
   uses plain comparisons and the testbench an XOR reduction against ``x``.
 - xschem comments out the top ``.subckt`` unless ``top_is_subckt`` is set.
+
+Varactor bias resistors against their FM noise
+-----------------------------------------------
+
+The varactor gates are biased from VTUNE through res_high_po. Each gate node carries about
+7 pF (the 5 pF coupling MIM and the varactor), so 2 kohm puts the pole near 11 MHz and the
+resistors' noise reaches the gates unfiltered at 1 MHz. We measured the local tuning gain of
+the first cut over VTUNE in 0.1 V steps at CODE 3 (``make kv``, that is ``signoff sim
+design/runs.toml kv --corner tt``, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - 0.2 V (GHz)
+     - 0.8 V (GHz)
+     - 1.4 V (GHz)
+     - Peak gain (MHz/V)
+     - at VTUNE (V)
+   * - 0
+     - 2.831
+     - 2.565
+     - 2.512
+     - 516
+     - 0.45
+   * - 1
+     - 2.644
+     - 2.412
+     - 2.373
+     - 478
+     - 0.45
+   * - 2
+     - 2.484
+     - 2.282
+     - 2.253
+     - 432
+     - 0.45
+   * - 3
+     - 2.352
+     - 2.174
+     - 2.150
+     - 392
+     - 0.45
+
+Most of the tuning happens between 0.2 and 0.9 V, and above 1.0 V the gain is under 30 MHz/V.
+``.noise`` of the varactor cell alone (``signoff sim design/runs.toml varnoise --corner tt``)
+gives 5.74 nV/rtHz on a gate at 1 MHz, the thermal noise of 1.99 kohm, so the poly resistor
+does make noise in ngspice. Each resistor moves only its own half of the tank, at half the
+gain, so the two together give L = Kv^2 k T R / df^2, which is -116.6 dBc/Hz at 1 MHz for
+516 MHz/V and 2 kohm at 27 C.
+
+The resistors also load the tank through the coupling MIM. A larger R moves the pole below
+1 MHz only above about 200 kohm, where the tuning port's own bandwidth falls to tens of kHz
+and would sit inside a synthesizer loop, so we kept R small and weighed its loss. With 1 kohm
+in place of 2 kohm (buffer bench at ss, 1.62 V, -40 C, ``signoff sim design/runs.toml buffer
+--corner ss`` on a copy with the resistor halved) the tank amplitude fell by 1.9% at CODE 0,
+BAND 3 (0.392 to 0.385 V) and by 2.6% at CODE 7, BAND 0 (1.138 to 1.108 V), and the output
+power by 0.12 dB. Halving R gains up to 3 dB on the FM term for
+about 0.4 dB on the thermal term (L goes as the cube of the tank's parallel resistance at a
+fixed tail current), so the resistors are now half as long (W 1 um, L 2.5 um). Their noise
+reads as 1.19 kohm in ``.noise`` (4.44 nV/rtHz, same command), because the contacts do not
+halve, and the FM term at the peak gain is -118.8 dBc/Hz at 27 C. Spreading the C-V
+transition over more of 0.2 to 1.4 V would lower the peak gain itself and is left for later.
+
+Output power at slow and hot
+----------------------------
+
+The first cut's buffer gave -13.8 dBm at ss and -12.6 dBm at ss with low passives, so the
+-13 dBm margin was missed at the corner itself (buffer bench, ``signoff sim design/runs.toml
+buffer --corner C``, 2026-12-24). At ss, 1.62 V, 125 C the tank reached only 0.34 V at
+CODE 0, BAND 3, and no buffer that we tried there made -13 dBm with its HD2 at CODE 7 still
+under -23 dBc: the full gate divider with a wider pair gave -13.9 dBm and -20.6 dBc.
+
+The weak tank came from the band bank. Its switches are on in BAND 3, in series with about a
+quarter of the tank capacitance, and their on resistance at ss, 1.62 V and 125 C cost the tank
+a fifth of its amplitude. Twice the switch width gave 0.41 V there, four times 0.45 V and six
+times 0.46 V, at the price of more off capacitance in BAND 0 (the top of BAND 0 at CODE 7 and
+0.8 V fell from 2.49 to 2.42 GHz at that crossing). The switches are now six times the first
+cut's width.
+
+In the buffer, more gate swing raised the power but also the second harmonic at CODE 7, while
+more tail current raised the power and lowered the harmonic, because the common source then
+moves less at 2f0 for the same switching. The shunt half of the gate divider went from
+0.11 pF to 0.02 pF, and the tail from 740 to 1300 units (3.35 to about 5.4 mA at tt). Supply
+current at CODE 7 is now 10.8 mA at tt (``signoff sim signoff/mbaro_tank.toml supply --corner
+tt``), against 13 mA.

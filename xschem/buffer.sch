@@ -15,19 +15,19 @@ C {devices/iopin.sym} -400 -280 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -400 -260 0 0 {name=p8 lab=VSS}
 T {INPUT DIVIDERS} 0 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 W=10.6 L=10.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {series 0.23 pF, bottom plate on TANKP. With C2 and the M1 gate it passes 0.58 of the tank swing at 98 fF load} 40 -20 0 0 0.2 0.2 {}
+T {series 0.23 pF, bottom plate on TANKP. With C2 and the M1 gate it passes about two thirds of the tank swing} 40 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=GP}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=TANKP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C2 W=7.15 L=7.15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {shunt 0.11 pF, the rest of the gate node is the M1 gate} 40 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C2 W=2.5 L=2.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {shunt 0.02 pF, small so that a 0.45 V tank at ss 125 C still gives -13 dBm} 40 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l3 lab=GP}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l4 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C3 W=10.6 L=10.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {series 0.23 pF, bottom plate on TANKN} 640 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l5 lab=GN}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l6 lab=TANKN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=C4 W=7.15 L=7.15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {shunt 0.11 pF} 640 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=C4 W=2.5 L=2.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {shunt 0.02 pF} 640 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l7 lab=GN}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l8 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=R1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
@@ -59,14 +59,14 @@ C {devices/lab_pin.sym} 20 970 0 1 {name=l23 lab=CS}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l24 lab=VC}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l25 lab=TC}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l26 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=M4 L=0.15 W=100 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=M4 L=0.15 W=160 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {EN switch above the mirror, so its 8 ohm drop does not reach the mirror Vgs} 60 1280 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 1270 0 1 {name=l27 lab=TC}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l28 lab=EN}
 C {devices/lab_pin.sym} 20 1330 0 1 {name=l29 lab=TM}
 C {devices/lab_pin.sym} 20 1300 0 1 {name=l30 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M5 L=0.5 W=740 nf=740 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {740 units, 3.35 mA at tt with only 0.25 V across it} 60 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M5 L=0.5 W=1300 nf=1300 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1300 units, about 5.4 mA at tt. The current, not the gate swing, holds HD2 at ss 125 C} 60 1580 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l31 lab=TM}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l32 lab=NBIAS}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l33 lab=VSS}

@@ -13,10 +13,11 @@ def buffer():
 
     s.text("INPUT DIVIDERS", 0, -160)
     s.cap("C1", 0, 0, 10.6, 10.6, 1, "GP", "TANKP",
-          "series 0.23 pF, bottom plate on TANKP. With C2 and the M1 gate it passes 0.58 of the tank swing at 98 fF load")
-    s.cap("C2", 0, 200, 7.15, 7.15, 1, "GP", "VSS", "shunt 0.11 pF, the rest of the gate node is the M1 gate")
+          "series 0.23 pF, bottom plate on TANKP. With C2 and the M1 gate it passes about two thirds of the tank swing")
+    s.cap("C2", 0, 200, 2.5, 2.5, 1, "GP", "VSS",
+          "shunt 0.02 pF, small so that a 0.45 V tank at ss 125 C still gives -13 dBm")
     s.cap("C3", 600, 0, 10.6, 10.6, 1, "GN", "TANKN", "series 0.23 pF, bottom plate on TANKN")
-    s.cap("C4", 600, 200, 7.15, 7.15, 1, "GN", "VSS", "shunt 0.11 pF")
+    s.cap("C4", 600, 200, 2.5, 2.5, 1, "GN", "VSS", "shunt 0.02 pF")
     s.res("R1", 0, 400, 0.35, 40, "GP", "VB", "VSS", "41 kohm, input high-pass near 12 MHz")
     s.res("R2", 600, 400, 0.35, 40, "GN", "VB", "VSS", "41 kohm")
 
@@ -26,10 +27,10 @@ def buffer():
     s.mos("nfet_01v8", "M2", 600, 700, 46, 0.15, 46, "OUTP", "GN", "CS", "VSS", "OUTP follows TANKP in phase")
     s.mos("nfet_01v8", "M3", 0, 1000, 40, 0.15, 40, "CS", "VC", "TC", "VSS",
           "runs at the edge of saturation, so its channel isolates the 0.5 pF of M4 and M5 from CS")
-    s.mos("nfet_01v8", "M4", 0, 1300, 100, 0.15, 50, "TC", "EN", "TM", "VSS",
+    s.mos("nfet_01v8", "M4", 0, 1300, 160, 0.15, 80, "TC", "EN", "TM", "VSS",
           "EN switch above the mirror, so its 8 ohm drop does not reach the mirror Vgs")
-    s.mos("nfet_01v8", "M5", 0, 1600, 740, 0.5, 740, "TM", "NBIAS", "VSS", "VSS",
-          "740 units, 3.35 mA at tt with only 0.25 V across it")
+    s.mos("nfet_01v8", "M5", 0, 1600, 1300, 0.5, 1300, "TM", "NBIAS", "VSS", "VSS",
+          "1300 units, about 5.4 mA at tt. The current, not the gate swing, holds HD2 at ss 125 C")
 
     s.text("OUTPUT LOADS", 600, 860)
     s.cap("C5", 600, 1000, 12.1, 12.1, 1, "OUTP", "VSS",

@@ -7,9 +7,9 @@ OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().paren
 
 P = dict(
     pair_w=96, pair_nf=24,
-    var_w=600, var_nf=120, var_cap=25, var_cap_mf=4, var_res_l=5.0,
+    var_w=600, var_nf=120, var_cap=25, var_cap_mf=4, var_res_l=2.5,
     trim=29.8, trim_mf=1,
-    lsb_cap=15.55, msb_cap=22.1, lsb_sw=40, msb_sw=80, bank_res_l=21,
+    lsb_cap=15.55, msb_cap=22.1, lsb_sw=240, msb_sw=480, bank_res_l=21,
     ctail_mf=6, cfilt_mf=3, rfilt_l=31,
 )
 
@@ -105,7 +105,7 @@ def varactor(p):
         s.mos("nfet_01v8", f"MV{side}", x, 0, p["var_w"], 0.5, p["var_nf"], "VSS", f"VG{side}", "VSS", "VSS",
               "inversion-mode varactor, L 0.5 um keeps Q near 60 in depletion")
         s.res(f"RV{side}", x, -200, 1, p["var_res_l"], "VTUNE", f"VG{side}", "VSS",
-              "about 2 kohm, low FM noise")
+              "about 1 kohm, FM noise against tank loss, see the design notes")
         s.cap(f"CV{side}", x + 150, -200, p["var_cap"], p["var_cap"], p["var_cap_mf"], f"VG{side}", f"TANK{side}",
               "coupling cap, twice the varactor at 1.4 V so the gate sees most of the swing")
         s.cap(f"CT{side}", x + 250, -200, p["trim"], p["trim"], p["trim_mf"], f"TANK{side}", "VSS",
@@ -124,7 +124,7 @@ def bandbank(p):
         s.cap(f"CP{bit}", x, 0, cap, cap, 1, f"SP{bit}", "TANKP", step)
         s.cap(f"CN{bit}", x + 300, 0, cap, cap, 1, f"SN{bit}", "TANKN", step)
         s.mos("nfet_01v8", f"MS{bit}", x + 150, 150, wsw, 0.15, wsw // 4, f"SP{bit}", f"G{bit}", f"SN{bit}", "VSS",
-              "on-state Q near 30, small off capacitance")
+              "on resistance set the BAND 3 amplitude at ss 125 C, 0.34 V at a sixth of this width")
         s.res(f"RP{bit}", x, 300, 0.35, p["bank_res_l"], f"SP{bit}", f"NB{bit}", "VSS",
               "20 kohm, holds the off switch at VDD under the swing")
         s.res(f"RN{bit}", x + 300, 300, 0.35, p["bank_res_l"], f"SN{bit}", f"NB{bit}", "VSS",
