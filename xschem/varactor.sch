@@ -15,7 +15,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VSS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=VGP}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RVP W=1 L=5.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RVP W=1.41 L=7.05 model=res_high_po spiceprefix=X mult=1}
 T {about 2 kohm, low FM noise} 40 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=l5 lab=VTUNE}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=l6 lab=VGP}
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l12 lab=VSS}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l13 lab=VGN}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l15 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 -200 0 0 {name=RVN W=1 L=5.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 -200 0 0 {name=RVN W=1.41 L=7.05 model=res_high_po spiceprefix=X mult=1}
 T {about 2 kohm, low FM noise} 440 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 -230 0 0 {name=l16 lab=VTUNE}
 C {devices/lab_pin.sym} 400 -170 0 0 {name=l17 lab=VGN}

@@ -7,7 +7,7 @@ OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().paren
 
 P = dict(
     pair_w=96, pair_nf=24,
-    var_w=600, var_nf=120, var_cap=25, var_cap_mf=4, var_res_l=5.0,
+    var_w=600, var_nf=120, var_cap=25, var_cap_mf=4, var_res_w=1.41, var_res_l=7.05,
     trim=29.8, trim_mf=1,
     lsb_cap=15.55, msb_cap=22.1, lsb_sw=40, msb_sw=80, bank_res_l=21,
     ctail_mf=6, cfilt_mf=3, rfilt_l=31,
@@ -104,7 +104,7 @@ def varactor(p):
     for side, x in (("P", 0), ("N", 400)):
         s.mos("nfet_01v8", f"MV{side}", x, 0, p["var_w"], 0.5, p["var_nf"], "VSS", f"VG{side}", "VSS", "VSS",
               "inversion-mode varactor, L 0.5 um keeps Q near 60 in depletion")
-        s.res(f"RV{side}", x, -200, 1, p["var_res_l"], "VTUNE", f"VG{side}", "VSS",
+        s.res(f"RV{side}", x, -200, p["var_res_w"], p["var_res_l"], "VTUNE", f"VG{side}", "VSS",
               "about 2 kohm, low FM noise")
         s.cap(f"CV{side}", x + 150, -200, p["var_cap"], p["var_cap"], p["var_cap_mf"], f"VG{side}", f"TANK{side}",
               "coupling cap, twice the varactor at 1.4 V so the gate sees most of the swing")

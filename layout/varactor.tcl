@@ -1,0 +1,144 @@
+# Varactor tank: inversion-mode nfet varactors coupled to TANKP and TANKN through
+# MIMs, gates biased from VTUNE, a trim MIM on each tank node. The N half is drawn
+# on the right and the P half is its mirror image.
+
+set bias_length 7.05    ;# res_high_po_1p41, about 2 kohm with its heads
+
+proc rect {layer x0 y0 x1 y1} {
+    global side
+    if {$side < 0} { lassign [list [expr {-$x1}] [expr {-$x0}]] x0 x1 }
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc place {cell x y} {
+    global side
+    box values [expr {$side * $x}]um ${y}um [expr {$side * $x}]um ${y}um
+    if {$side < 0} { getcell $cell h child 0 0 } else { getcell $cell child 0 0 }
+}
+
+# p+ tap beside a varactor row, tied to the row's m2 line
+proc tap {x0 x1 y} {
+    set xc [expr {($x0 + $x1) / 2.0}]
+    rect psd $x0 [expr {$y - 2.4}] $x1 [expr {$y + 2.4}]
+    rect psc [expr {$xc - 0.085}] [expr {$y - 2.2}] [expr {$xc + 0.085}] [expr {$y + 2.2}]
+    rect locali [expr {$xc - 0.17}] [expr {$y - 2.3}] [expr {$xc + 0.17}] [expr {$y + 2.3}]
+    rect mcon [expr {$xc - 0.085}] [expr {$y - 1.4}] [expr {$xc + 0.085}] [expr {$y + 1.4}]
+    rect m1 [expr {$xc - 0.17}] [expr {$y - 1.45}] [expr {$xc + 0.17}] [expr {$y + 1.45}]
+    rect via1 [expr {$xc - 0.13}] [expr {$y - 1.4}] [expr {$xc + 0.13}] [expr {$y + 1.4}]
+}
+
+# DEVICES
+load var_mos -silent
+sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
+    {w 5 l 0.5 nf 30 guard 0 viagate 100}]
+load var_couple -silent
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+    {w 25 l 25 nx 1 ny 4}]
+load var_trim -silent
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+    {w 29.8 l 29.8}]
+load var_bias -silent
+sky130::sky130_fd_pr__res_high_po_1p41_draw [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] \
+    [list l $bias_length guard 0]]
+
+load varactor -silent
+set rows {37.5 44.0 50.5 57.0}
+set xm 13.2     ;# centre of the varactor rows
+set xg 27.0     ;# gate spine
+set xt 17.0     ;# trim MIM
+set yt 17.6
+set xc 47.93    ;# coupling MIM column
+set yc 56.0
+set yr [expr {[lindex $rows end] + 3.3 + 3.1 + $bias_length / 2.0}]
+
+foreach side {1 -1} {
+    set net [expr {$side > 0 ? "TANKN" : "TANKP"}]
+
+    # Four rows of 30 fingers of 5/0.5. Each gate is contacted at both ends, so
+    # the poly adds about 0.3 ohm to the varactor's series resistance.
+    foreach y $rows { place var_mos $xm $y }
+    place var_couple $xc $yc
+    place var_trim $xt $yt
+    place var_bias $xg $yr
+
+    # Sources and drains on VSS, one m2 line a row into the spine on the axis,
+    # with a tap at each end of the row for latch-up
+    foreach y $rows {
+        rect m2 0 [expr {$y - 1.5}] [expr {$xm + 13.1}] [expr {$y + 1.5}]
+        tap -0.4 0.4 $y
+        tap [expr {$xm + 12.4}] [expr {$xm + 12.9}] $y
+        for {set k 0} {$k <= 30} {incr k} {
+            set x [expr {$xm + ($k - 15) * 0.79}]
+            rect m1 [expr {$x - 0.13}] [expr {$y - 1.45}] [expr {$x + 0.13}] [expr {$y + 1.45}]
+            rect via1 [expr {$x - 0.13}] [expr {$y - 1.4}] [expr {$x + 0.13}] [expr {$y + 1.4}]
+        }
+    }
+
+    # Gate bars between the rows, joined by the spine and lifted to the MIM top plates
+    set bottom [expr {[lindex $rows 0] - 3.3}]
+    set top [expr {[lindex $rows end] + 3.3}]
+    rect m1 1.5 $bottom $xg [expr {$bottom + 0.64}]
+    rect m1 1.5 [expr {$top - 0.64}] $xg $top
+    foreach lower [lrange $rows 0 end-1] upper [lrange $rows 1 end] {
+        rect m1 1.5 [expr {$lower + 2.66}] $xg [expr {$upper - 2.66}]
+    }
+    rect m1 [expr {$xg - 0.4}] $bottom [expr {$xg + 0.4}] [expr {$yr - 3.4}]
+    set ys [expr {([lindex $rows 1] + [lindex $rows 2]) / 2.0}]
+    rect m2 [expr {$xg - 0.4}] [expr {$ys - 0.5}] [expr {$xg + 0.4}] [expr {$ys + 0.5}]
+    rect m3 [expr {$xg - 0.4}] [expr {$ys - 0.5}] [expr {$xg + 0.4}] [expr {$ys + 0.5}]
+    rect via1 [expr {$xg - 0.3}] [expr {$ys - 0.4}] [expr {$xg + 0.3}] [expr {$ys + 0.4}]
+    rect via2 [expr {$xg - 0.3}] [expr {$ys - 0.4}] [expr {$xg + 0.3}] [expr {$ys + 0.4}]
+    rect via3 [expr {$xg - 0.3}] [expr {$ys - 0.4}] [expr {$xg + 0.3}] [expr {$ys + 0.4}]
+    rect m4 [expr {$xg - 0.4}] [expr {$ys - 0.8}] [expr {$xc - 11.0}] [expr {$ys + 0.8}]
+
+    # Tank strap under the column, from the trim MIM's top plate to the coupling bottom plates
+    rect m4 3.0 0.0 [expr {$xc + 13.43}] 2.0
+    rect m4 3.0 1.9 30.0 [expr {$yt - 14.6}]
+    rect m4 [expr {$xc + 12.4}] 1.9 [expr {$xc + 13.43}] [expr {$yc - 52.5}]
+
+    # Trim bottom plate to VSS across the axis
+    rect m3 0 [expr {$yt - 8.0}] [expr {$xt - 15.0}] [expr {$yt + 8.0}]
+}
+set side 1
+
+# AXIS SPINE AND VTUNE
+rect m2 -0.8 -1.5 0.8 111.5
+rect via2 -0.7 [expr {$yt - 7.8}] 0.7 [expr {$yt + 7.8}]
+set yv [expr {$yr + $bias_length / 2.0 + 1.0}]
+rect m1 [expr {-$xg - 0.66}] [expr {$yv - 0.6}] [expr {$xg + 0.66}] [expr {$yv + 0.6}]
+
+# GUARD RING
+# p+ tap on VSS, li and m1, tied to the spine through via1 at top and bottom
+set rx 63.2
+set yb -2.5
+set yu 112.0
+foreach {x0 y0 x1 y1} [list -$rx $yb $rx [expr {$yb + 0.6}] -$rx [expr {$yu - 0.6}] $rx $yu \
+                           -$rx $yb [expr {-$rx + 0.6}] $yu [expr {$rx - 0.6}] $yb $rx $yu] {
+    rect psd $x0 $y0 $x1 $y1
+    rect locali $x0 $y0 $x1 $y1
+    rect m1 $x0 $y0 $x1 $y1
+}
+foreach {x0 y0 x1 y1} [list [expr {-$rx + 0.3}] [expr {$yb + 0.3}] [expr {$rx - 0.3}] [expr {$yb + 0.3}] \
+                           [expr {-$rx + 0.3}] [expr {$yu - 0.3}] [expr {$rx - 0.3}] [expr {$yu - 0.3}] \
+                           [expr {-$rx + 0.3}] [expr {$yb + 0.9}] [expr {-$rx + 0.3}] [expr {$yu - 0.9}] \
+                           [expr {$rx - 0.3}] [expr {$yb + 0.9}] [expr {$rx - 0.3}] [expr {$yu - 0.9}]] {
+    rect psc [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
+    rect mcon [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
+}
+rect m2 -0.8 $yb 0.8 [expr {$yb + 0.6}]
+rect via1 -0.8 $yb 0.8 [expr {$yb + 0.6}]
+rect m2 -0.8 [expr {$yu - 0.6}] 0.8 $yu
+rect via1 -0.8 [expr {$yu - 0.6}] 0.8 $yu
+
+# PORTS
+foreach {net layer x y} [list TANKP metal4 -40.0 1.0 TANKN metal4 40.0 1.0 VTUNE metal1 10.0 $yv \
+                             VSS metal2 0.0 80.0] {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $net c $layer
+    port make
+}
+
+select top cell
+gds write varactor.gds
+quit -noprompt
