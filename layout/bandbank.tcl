@@ -1,0 +1,176 @@
+# Band bank: per bit a switch between two MIMs that hang on TANKP and TANKN, the
+# switch nodes held at VDD through res_high_po while it is off, and two inverters
+# for its gate. Bit 0 is drawn below bit 1, and each bit is mirrored about x = 0
+# but for its logic.
+
+proc rect {layer x0 y0 x1 y1} {
+    global yo
+    box values ${x0}um [expr {$y0 + $yo}]um ${x1}um [expr {$y1 + $yo}]um
+    paint $layer
+}
+
+proc place {cell x y {orient 0}} {
+    global yo
+    box values ${x}um [expr {$y + $yo}]um ${x}um [expr {$y + $yo}]um
+    getcell $cell $orient child 0 0
+}
+
+# Via1 column on a switch finger strip
+proc strap {x y0 y1} {
+    rect m1 [expr {$x - 0.13}] [expr {$y0 - 0.08}] [expr {$x + 0.13}] [expr {$y1 + 0.08}]
+    rect via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+}
+
+# Inverter at x: pfet over nfet, input from the right at y -0.8, output on the left
+proc inverter {x} {
+    place bank_pmos $x 2.0
+    place bank_nmos $x -3.0
+    rect m1 [expr {$x - 0.155}] -2.34 [expr {$x + 0.155}] 0.795
+    rect m1 [expr {$x - 1.1}] 1.1 [expr {$x - 0.205}] 1.5
+    rect m1 [expr {$x - 1.1}] -3.4 [expr {$x - 0.8}] 1.5
+    rect m1 [expr {$x - 1.1}] -3.4 [expr {$x - 0.105}] -3.0
+    rect m1 [expr {$x + 0.205}] 2.5 [expr {$x + 1.1}] 2.9
+    rect m1 [expr {$x + 0.8}] 2.5 [expr {$x + 1.1}] 4.3
+    rect m1 [expr {$x + 0.105}] -2.9 [expr {$x + 1.1}] -2.6
+    rect m1 [expr {$x + 0.8}] -4.9 [expr {$x + 1.1}] -2.6
+
+    # The free gate pads alone are under the m1 area rule.
+    rect m1 [expr {$x - 0.155}] 3.205 [expr {$x + 0.155}] 3.6
+    rect m1 [expr {$x - 0.155}] -4.2 [expr {$x + 0.155}] -3.655
+}
+
+# DEVICES
+load bank_pmos -silent
+sky130::sky130_fd_pr__pfet_01v8_lvt_draw [dict merge [sky130::sky130_fd_pr__pfet_01v8_lvt_defaults] \
+    {w 2 l 0.35 nf 1 guard 0 viagate 100}]
+load bank_nmos -silent
+sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
+    {w 1 l 0.15 nf 1 guard 0 viagate 100}]
+load bank_bias -silent
+sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
+    {l 21 guard 0}]
+foreach {bit fingers cap} {0 10 15.55  1 20 22.1} {
+    load bank_switch$bit -silent
+    sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
+        [list w 4 l 0.15 nf $fingers guard 0 viagate 0]]
+    load bank_cap$bit -silent
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+        [list w $cap l $cap]]
+}
+
+load bandbank -silent
+set xr 6.6      ;# bias resistors
+set xs 32.56    ;# outer edge of the MIMs' bottom-plate strips
+
+foreach {bit fingers cap ycap} {0 10 15.55 3.5  1 20 22.1 1.0} {
+    set yo [expr {29.0 * $bit}]
+    set half [expr {$fingers * 0.24}]
+
+    # MIMs with their bottom plates outward, top plates toward the switch
+    set xcap [expr {$xs - $cap / 2.0 - 0.93}]
+    place bank_cap$bit -$xcap $ycap h
+    place bank_cap$bit $xcap $ycap
+
+    # SWITCH
+    # Odd strips go to SP above the centre line, even strips to SN below it.
+    place bank_switch$bit 0 9.0
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [expr {($k - $fingers / 2) * 0.48}]
+        if {$k % 2} { strap $x 9.35 10.85 } else { strap $x 7.15 8.65 }
+    }
+    rect m2 [expr {-$xr - 0.4}] 9.3 [expr {$half + 0.3}] 10.9
+    rect m2 [expr {-$half - 0.3}] 7.1 [expr {$xr + 0.4}] 8.7
+    rect m2 [expr {$xr - 0.4}] 7.1 [expr {$xr + 0.4}] 10.9
+    set edge [expr {$half + 0.65}]
+    rect locali -$edge 11.19 $edge 11.36
+    rect locali -$edge 6.64 $edge 6.81
+    rect locali -$edge 6.64 [expr {-$edge + 0.25}] 11.36
+    rect locali [expr {$edge - 0.25}] 6.64 $edge 11.36
+
+    # BIAS RESISTORS
+    # Top heads on SP and SN, lifted to the MIM top plates, bottom heads on NB
+    foreach sign {-1 1} {
+        set x [expr {$sign * $xr}]
+        place bank_bias $x -2.0
+        rect m1 [expr {$x - 0.16}] 8.5 [expr {$x + 0.16}] 10.55
+        rect via1 [expr {$x - 0.13}] 9.35 [expr {$x + 0.13}] 10.45
+        rect m3 [expr {$x - 0.4}] 9.4 [expr {$x + 0.4}] 10.8
+        rect via2 [expr {$x - 0.4}] 9.4 [expr {$x + 0.4}] 10.8
+        rect via3 [expr {$x - 0.4}] 9.5 [expr {$x + 0.4}] 10.7
+        set reach [expr {$xcap - $cap / 2.0 + 1.5}]
+        if {$sign < 0} {
+            rect m4 -$reach 9.5 [expr {$x + 0.4}] 10.7
+        } else {
+            rect m4 [expr {$x - 0.4}] 9.5 $reach 10.7
+        }
+    }
+    rect m1 [expr {-$xr - 0.2}] -14.5 [expr {$xr + 0.2}] -12.5
+
+    # LOGIC
+    # BAND drives inverter A, whose output NB feeds the resistors and inverter B,
+    # whose output is the switch gate.
+    rect nwell -4.8 0.3 4.8 5.0
+    rect nsd -4.0 4.05 4.0 4.55
+    rect nsc -3.8 4.215 3.8 4.385
+    rect locali -3.9 4.13 3.9 4.47
+    rect mcon -3.8 4.215 3.8 4.385
+    rect psd -4.0 -5.15 4.0 -4.65
+    rect psc -3.8 -4.985 3.8 -4.815
+    rect locali -3.9 -5.07 3.9 -4.73
+    rect mcon -3.8 -4.985 3.8 -4.815
+    rect m1 -4.8 4.0 34.2 4.6
+    rect m1 -34.9 -5.2 4.8 -4.6
+    inverter 2.0
+    inverter -2.0
+    rect m1 -1.845 -1.0 1.2 -0.6
+    rect m1 2.155 -1.0 4.8 -0.6
+    rect via1 0.92 -2.5 1.18 -2.2
+    rect m2 0.9 -13.6 1.2 -2.15
+    rect via1 0.92 -13.5 1.18 -13.2
+    rect via1 -3.08 1.1 -2.82 1.4
+    rect m2 -3.1 1.05 -2.8 6.25
+    rect m1 -3.16 5.7 -2.74 6.2
+    rect via1 -3.08 5.85 -2.82 6.15
+    rect mcon -3.035 5.75 -2.865 5.92
+    rect locali -3.035 5.67 -2.865 6.81
+
+    box values 4.5um [expr {$yo - 0.8}]um 4.5um [expr {$yo - 0.8}]um
+    label BAND$bit c metal1
+    port make
+}
+set yo 0
+
+# TANK BUSES, VDD SPINE
+rect m4 [expr {-$xs - 1.0}] -11.0 [expr {-$xs + 0.5}] 42.0
+rect m4 [expr {$xs - 0.5}] -11.0 [expr {$xs + 1.0}] 42.0
+rect m1 33.6 4.0 34.2 33.6
+
+# SUBSTRATE RING
+set rx 35.2
+set yb -16.2
+set yu 44.4
+foreach {x0 y0 x1 y1} [list -$rx $yb $rx [expr {$yb + 0.6}] -$rx [expr {$yu - 0.6}] $rx $yu \
+                           -$rx $yb [expr {-$rx + 0.6}] $yu [expr {$rx - 0.6}] $yb $rx $yu] {
+    rect psd $x0 $y0 $x1 $y1
+    rect locali $x0 $y0 $x1 $y1
+    rect m1 $x0 $y0 $x1 $y1
+}
+foreach {x0 y0 x1 y1} [list [expr {-$rx + 0.3}] [expr {$yb + 0.3}] [expr {$rx - 0.3}] [expr {$yb + 0.3}] \
+                           [expr {-$rx + 0.3}] [expr {$yu - 0.3}] [expr {$rx - 0.3}] [expr {$yu - 0.3}] \
+                           [expr {-$rx + 0.3}] [expr {$yb + 0.9}] [expr {-$rx + 0.3}] [expr {$yu - 0.9}] \
+                           [expr {$rx - 0.3}] [expr {$yb + 0.9}] [expr {$rx - 0.3}] [expr {$yu - 0.9}]] {
+    rect psc [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
+    rect mcon [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
+}
+
+# PORTS
+foreach {net layer x y} [list TANKP metal4 [expr {-$xs - 0.5}] 15.0 TANKN metal4 [expr {$xs + 0.5}] 15.0 \
+                             VDD metal1 33.9 20.0 VSS metal1 -20.0 -4.9] {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $net c $layer
+    port make
+}
+
+select top cell
+gds write bandbank.gds
+quit -noprompt
