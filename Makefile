@@ -10,7 +10,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist layout rtl sim test pytest signoff clean sequencer-bench
+.PHONY: all netlist layout extract rtl sim test pytest signoff clean sequencer-bench
 
 all: netlist rtl
 
@@ -33,6 +33,20 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
+
+# The pair, varactor and band bank are signed off on this extraction, with their
+# parallel fingers folded, so that the benches above them stay fast.
+FOLDED := pair varactor bandbank
+extract: $(FOLDED:%=build/layout/%.ext.spice)
+.SECONDARY: $(FOLDED:%=build/layout/%.flat.spice)
+
+build/layout/%.flat.spice: build/layout/%.gds layout/extract.tcl
+	cd build/layout && rm -f $*.flat.spice && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath layout/extract.tcl) > $*.extract.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.extract.log"; exit 1; }
+
+build/layout/%.ext.spice: build/layout/%.flat.spice build/xschem/%.spice scripts/fold_fingers.py
+	$(PYTHON) scripts/fold_fingers.py $< $@ --cell $* --schematic build/xschem/$*.spice
 
 # SEQUENCER
 rtl: build/rtl/mbaro_seq.vvp build/rtl/mbaro_seq_tb.vvp build/rtl/macro_tester.vvp
