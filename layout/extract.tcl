@@ -17,9 +17,12 @@ extract do aliases
 extract no resistance
 extract all
 
+# Junction areas are shared out among the fingers on each node (-d). Without it,
+# Magic gives a whole node's diffusion to one dummy on top of the fingers' shares,
+# which doubled the diffusion on CS.
 ext2spice format ngspice
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice -o $cell.flat.spice
+ext2spice -d -o $cell.flat.spice
 quit -noprompt
