@@ -45,7 +45,7 @@ sky130::sky130_fd_pr__res_high_po_1p41_draw [dict merge [sky130::sky130_fd_pr__r
 load varactor -silent
 set rows {37.5 44.0 50.5 57.0}
 set xm 13.2     ;# centre of the varactor rows
-set xg 27.0     ;# gate spine
+set xg 28.05    ;# gate column and bias resistor
 set xt 17.0     ;# trim MIM
 set yt 17.6
 set xc 47.93    ;# coupling MIM column
@@ -53,8 +53,6 @@ set yc 56.0
 set yr [expr {[lindex $rows end] + 3.3 + 3.1 + $bias_length / 2.0}]
 
 foreach side {1 -1} {
-    set net [expr {$side > 0 ? "TANKN" : "TANKP"}]
-
     # Four rows of 30 fingers of 5/0.5. Each gate is contacted at both ends, so
     # the poly adds about 0.3 ohm to the varactor's series resistance.
     foreach y $rows { place var_mos $xm $y }
@@ -75,27 +73,31 @@ foreach side {1 -1} {
         }
     }
 
-    # Gate bars between the rows, joined by the spine and lifted to the MIM top plates
+    # Gate bars between the rows, into a column of m1 to m4 over the whole block
+    # that lands on two of the coupling MIMs' top plates. A single via stack here
+    # put about 4 ohm in series with the varactor.
     set bottom [expr {[lindex $rows 0] - 3.3}]
     set top [expr {[lindex $rows end] + 3.3}]
+    set gl [expr {$xg - 1.45}]
+    set gr [expr {$xg + 1.45}]
     rect m1 1.5 $bottom $xg [expr {$bottom + 0.64}]
     rect m1 1.5 [expr {$top - 0.64}] $xg $top
     foreach lower [lrange $rows 0 end-1] upper [lrange $rows 1 end] {
         rect m1 1.5 [expr {$lower + 2.66}] $xg [expr {$upper - 2.66}]
     }
-    rect m1 [expr {$xg - 0.4}] $bottom [expr {$xg + 0.4}] [expr {$yr - 3.4}]
-    set ys [expr {([lindex $rows 1] + [lindex $rows 2]) / 2.0}]
-    rect m2 [expr {$xg - 0.4}] [expr {$ys - 0.5}] [expr {$xg + 0.4}] [expr {$ys + 0.5}]
-    rect m3 [expr {$xg - 0.4}] [expr {$ys - 0.5}] [expr {$xg + 0.4}] [expr {$ys + 0.5}]
-    rect via1 [expr {$xg - 0.3}] [expr {$ys - 0.4}] [expr {$xg + 0.3}] [expr {$ys + 0.4}]
-    rect via2 [expr {$xg - 0.3}] [expr {$ys - 0.4}] [expr {$xg + 0.3}] [expr {$ys + 0.4}]
-    rect via3 [expr {$xg - 0.3}] [expr {$ys - 0.4}] [expr {$xg + 0.3}] [expr {$ys + 0.4}]
-    rect m4 [expr {$xg - 0.4}] [expr {$ys - 0.8}] [expr {$xc - 11.0}] [expr {$ys + 0.8}]
+    foreach layer {m1 m2 m3} { rect $layer $gl $bottom $gr $top }
+    foreach layer {via1 via2 via3} {
+        rect $layer [expr {$gl + 0.1}] [expr {$bottom + 0.1}] [expr {$gr - 0.1}] [expr {$top - 0.1}]
+    }
+    rect m4 $gl $bottom [expr {$xc - 12.4}] $top
+    rect m1 [expr {$xg - 0.65}] $top [expr {$xg + 0.65}] [expr {$yr - 3.4}]
 
-    # Tank strap under the column, from the trim MIM's top plate to the coupling bottom plates
-    rect m4 3.0 0.0 [expr {$xc + 13.43}] 2.0
+    # Bottom plates of the column merged in m3 and tied along the column's foot to
+    # the tank strap, which also takes the trim MIM's top plate
+    rect m3 [expr {$xc - 13.43}] -1.4 [expr {$xc + 13.43}] [expr {$yc + 52.6}]
+    rect via3 [expr {$xc - 13.2}] -1.2 [expr {$xc + 13.2}] 1.8
+    rect m4 3.0 -1.4 [expr {$xc + 13.43}] 2.0
     rect m4 3.0 1.9 30.0 [expr {$yt - 14.6}]
-    rect m4 [expr {$xc + 12.4}] 1.9 [expr {$xc + 13.43}] [expr {$yc - 52.5}]
 
     # Trim bottom plate to VSS across the axis
     rect m3 0 [expr {$yt - 8.0}] [expr {$xt - 15.0}] [expr {$yt + 8.0}]
@@ -132,7 +134,7 @@ rect m2 -0.8 [expr {$yu - 0.6}] 0.8 $yu
 rect via1 -0.8 [expr {$yu - 0.6}] 0.8 $yu
 
 # PORTS
-foreach {net layer x y} [list TANKP metal4 -40.0 1.0 TANKN metal4 40.0 1.0 VTUNE metal1 10.0 $yv \
+foreach {net layer x y} [list TANKP metal4 [expr {-$xc}] -1.3 TANKN metal4 $xc -1.3 VTUNE metal1 10.0 $yv \
                              VSS metal2 0.0 80.0] {
     box values ${x}um ${y}um ${x}um ${y}um
     label $net c $layer
