@@ -80,8 +80,8 @@ foreach {bit fingers cap ycap} {0 10 15.55 3.5  1 20 22.1 1.0} {
     }
     rect m2 [expr {-$xr - 0.4}] 9.3 [expr {$half + 0.3}] 10.9
     rect m2 [expr {-$half - 0.3}] 7.1 [expr {$xr + 0.4}] 8.7
-    rect m2 [expr {$xr - 0.6}] 7.1 [expr {$xr + 0.6}] 12.3
-    rect m2 [expr {-$xr - 0.6}] 9.3 [expr {-$xr + 0.6}] 12.3
+    rect m2 [expr {$xr - 0.7}] 7.1 [expr {$xr + 0.7}] 12.3
+    rect m2 [expr {-$xr - 0.7}] 9.3 [expr {-$xr + 0.7}] 12.3
     set edge [expr {$half + 0.65}]
     rect locali -$edge 11.19 $edge 11.36
     rect locali -$edge 6.64 $edge 6.81
@@ -90,20 +90,20 @@ foreach {bit fingers cap ycap} {0 10 15.55 3.5  1 20 22.1 1.0} {
 
     # BIAS RESISTORS
     # Top heads on SP and SN, bottom heads on NB. SP and SN are lifted to the MIM
-    # top plates by 3 um stacks beside the heads, about 0.3 ohm each.
+    # top plates by 3 um stacks beside the heads, about 0.16 ohm a via layer.
     foreach sign {-1 1} {
         set x [expr {$sign * $xr}]
         place bank_bias $x -2.0
         rect m1 [expr {$x - 0.16}] 8.5 [expr {$x + 0.16}] 10.55
         rect via1 [expr {$x - 0.13}] 9.35 [expr {$x + 0.13}] 10.45
-        rect m3 [expr {$x - 0.6}] 9.3 [expr {$x + 0.6}] 12.3
-        rect via2 [expr {$x - 0.5}] 9.4 [expr {$x + 0.5}] 12.2
-        rect via3 [expr {$x - 0.5}] 9.4 [expr {$x + 0.5}] 12.2
+        rect m3 [expr {$x - 0.7}] 9.3 [expr {$x + 0.7}] 12.3
+        rect via2 [expr {$x - 0.6}] 9.4 [expr {$x + 0.6}] 12.2
+        rect via3 [expr {$x - 0.6}] 9.4 [expr {$x + 0.6}] 12.2
         set reach [expr {$xcap - $cap / 2.0 + 1.5}]
         if {$sign < 0} {
-            rect m4 -$reach 9.3 [expr {$x + 0.6}] 12.3
+            rect m4 -$reach 9.3 [expr {$x + 0.7}] 12.3
         } else {
-            rect m4 [expr {$x - 0.6}] 9.3 $reach 12.3
+            rect m4 [expr {$x - 0.7}] 9.3 $reach 12.3
         }
     }
     rect m1 [expr {-$xr - 0.2}] -14.5 [expr {$xr + 0.2}] -12.5
