@@ -34,6 +34,9 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
 
+# The varactor's bias resistor length is read from its schematic netlist.
+build/layout/varactor.gds: build/xschem/varactor.spice
+
 # The pair, varactor and band bank are signed off on this extraction, with their
 # parallel fingers folded, so that the benches above them stay fast.
 FOLDED := pair varactor bandbank

@@ -2,7 +2,11 @@
 # MIMs, gates biased from VTUNE, a trim MIM on each tank node. The N half is drawn
 # on the right and the P half is its mirror image.
 
-set bias_length 7.05    ;# res_high_po_1p41, about 2 kohm with its heads
+# The bias resistor's length comes from the schematic netlist, so that a new value
+# in xschem/gen/core.py reaches the layout.
+set netlist [open ../xschem/varactor.spice]
+regexp -line {^XRVP .* sky130_fd_pr__res_high_po W=1.41 L=([0-9.]+)} [read $netlist] -> bias_length
+close $netlist
 
 proc rect {layer x0 y0 x1 y1} {
     global side
