@@ -93,6 +93,197 @@ Detector and comparator
   stage balances near VDD less a PMOS Vgs. The first inverter is a copy of the mirror load
   pulled down by a mirror, so it trips at the balanced level at every corner.
 
+Core layout
+-----------
+
+The pair, the varactor and the band bank are drawn by Magic scripts in ``layout/`` with the
+kit's device generators (``make layout``), and are signed off on our own extraction
+(``make extract``), in which Magic's flat, capacitance-only netlist has its parallel MOS
+fingers folded into one device with ``nf`` by ``scripts/fold_fingers.py``.
+
+- The pair is one row of 26 two-finger units of 4/0.15 um: a dummy, then ABBA BAAB three
+  times, then a dummy, so every source diffusion is CS. The plan asked for drain and gate
+  straps mirrored about the axis. At the minimum finger pitch the generator contacts the two
+  fingers of a unit at opposite ends of the poly, and a mirror image would put two contacts
+  side by side at the centre. The order is therefore antisymmetric about the centre, and a
+  half turn maps M1 with TANKP's drain line, gate buses and m3 straps onto M2 with TANKN's.
+- The varactor's N half is drawn on the right and the P half is its mirror image. Each half
+  has four rows of 30 fingers of 5/0.5 um with a tap at each row end, a column of four
+  coupling MIMs with their bottom plates merged in m3, the trim MIM, and the 1.41 um
+  res_high_po, inside one guard ring. The gate bars between the rows run into a column of
+  m1 to m4 that lands on two of the coupling MIMs' top plates. The resistor's length is read
+  from the schematic netlist, so a new ``var_res_l`` in ``xschem/gen/core.py`` needs only
+  ``make netlist layout extract``.
+- The band bank stacks bit 1 over bit 0. Each bit's two MIMs sit mirrored about its switch,
+  with their bottom plates outward on the TANKP and TANKN buses (m4, 3 um) and their top
+  plates lifted from the switch lines by 3 um via stacks. The bias resistors stand mirrored
+  beside the switch, and the two inverters sit between them.
+
+The kit's generator draws res_high_po only at the widths that the kit models (0.35, 0.69,
+1.41, 2.85 and 5.73 um), so the varactor's bias resistor went from 1/5 um to 1.41/7.05 um,
+the same number of squares. The tuning bench on the schematic did not move
+(``signoff sim signoff/mbaro_tank.toml tuning --corner tt``, 2026-12-24: 2.150 to 2.808 GHz,
+smallest overlap 99 MHz, as before).
+
+.. figure:: layout_pair.png
+
+   Pair (28 by 11 um). ``$PYTHON_EXE scripts/layout_png.py pair varactor bandbank`` from
+   the GDS of ``make layout``, 2026-12-24, as are the two below.
+
+.. figure:: layout_varactor.png
+
+   Varactor (127 by 115 um).
+
+.. figure:: layout_bandbank.png
+
+   Band bank (71 by 61 um).
+
+Extraction
+~~~~~~~~~~
+
+Magic's own extraction writes every finger as a device. The folded netlist keeps the
+schematic's port order and Magic's coupling capacitors as they are. Wiring capacitance is the
+sum of the coupling capacitors on a net (``make extract``, 2026-12-24).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Devices, Magic
+     - Devices, folded
+     - TANKP (fF)
+     - TANKN (fF)
+     - CS (fF)
+   * - pair
+     - 52
+     - 3
+     - 49.2
+     - 49.2
+     - 48.0
+   * - varactor
+     - 252
+     - 14
+     - 372.5
+     - 372.5
+     -
+   * - bandbank
+     - 46
+     - 18
+     - 89.8
+     - 90.6
+     -
+
+The pair's two dummies fold into one device (the match drops shorted devices). Of the pair's tank
+capacitance, 23.1 fF on each side is to CS and 18.9 fF is between TANKP and TANKN.
+
+Magic adds an m4 to m3 overlap capacitance of 84 aF/um2 under every MIM, in parallel with the
+MIM device. The capm plate shields m4 from m3 there, so we take this term as spurious. It is
+4.2 to 4.4% of each MIM: 210 fF of the varactor's TANK-to-gate capacitance, 75 fF of its
+TANK-to-VSS capacitance and 61 fF of the band bank's per side. It is left in, because a
+netlist without it holds 381 fF of the varactor's 950 fF and fails the rule that the
+project's extraction keeps at least half of Magic's capacitance. By our estimate it lowers
+the top of BAND 0 by about 1.2% (35 MHz).
+
+With the three drawn leaves extracted, the tail from its schematic, and the estimated tank
+load cut from 151 to 20 fF (the 2% MIM part dropped, the 20 fF of routing between leaves
+kept), the bands at tt run from 2.105 to 2.716 GHz with a smallest overlap of 90 MHz, against
+2.150 to 2.808 GHz and 99 MHz on the schematic. With the estimate left at 151 fF they run from
+2.081 to 2.666 GHz with 87 MHz. Both runs are ``signoff sim`` of the core configuration's
+tuning bench with the tail's layout set to none, at tt, on 2026-12-24; that deck prints the
+band frequencies but no ``coverage_mhz`` yet.
+
+Series resistance
+~~~~~~~~~~~~~~~~~
+
+The simulation misses the resistance of the capacitor branches: the MIM model is ideal, the
+extraction is capacitance only, and the kit's nfet_01v8 models have ``rgatemod = 0`` and a
+sheet of 1 ohm on ``nrd`` and ``nrs``, so neither the poly gates nor the contacts appear. We
+estimated the series resistance of each path from the drawn geometry, per tank node, at the
+kit's typical values in the extraction section of its Magic technology: m1 and m2 0.125
+ohm/sq, m3 and m4 0.047 ohm/sq, li 12.8 ohm/sq, poly 48.2 ohm/sq, licon 185 ohm on n+
+diffusion and 152 ohm on poly, mcon 9.3 ohm, via 4.5 ohm, via2 and via3 3.41 ohm. The cut
+counts were taken from the GDS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Path, per tank node
+     - Ohm
+     - Derivation
+   * - Varactor gate side, per half
+     - 1.3
+     - 120 fingers, each contacted at both ends: poly 48.2 x 10 / 12 = 40 ohm, one licon at
+       each end (76 ohm), so 116 ohm a finger and 0.97 ohm in all; m1 gate bars 0.21 ohm
+       (current collected along 24 um bars of 1.18 and 0.64 um); mcon, via column and m4
+       0.08 ohm
+   * - Varactor channel, per half
+     - 0.3 to 0.9
+     - L / (12 W un Cox (VG - Vt)) with un Cox about 250 uA/V2, at VG - Vt of 0.9 and 0.3 V.
+       Below threshold the path is the substrate under the gate instead, not estimated
+   * - Varactor sources and drains, per half
+     - 0.2
+     - 124 strips of 14 licon (0.11 ohm), via1 and mcon (0.01 ohm), four 3 um m2 rows of
+       25 um into the axis (0.09 ohm). P and N return through the axis, so the differential
+       current does not leave the cell
+   * - Coupling MIM plates, per side
+     - 0.14
+     - merged m3 bottom plate fed at its foot, 0.0018 ohm/um with a quarter of the current
+       leaving at each MIM (0.07 ohm), 462 via3 at the foot, top plates fed along an edge or
+       through the generator's 0.52 um stubs (0.05 ohm)
+   * - Trim MIM plates, per side
+     - 0.1
+     - top plate fed along its lower edge (Rsh / 3), 3.5 um of strap from the coupling
+       column, bottom plate joined to the other half's across the axis
+   * - Band bank bit 1, per side, switch on
+     - 2.6
+     - 10 drain strips of 11 licon (1.7 ohm), m2 line and via1 (0.36 ohm), 21 via2 and 21
+       via3 (0.32 ohm), m4 strap and top plate (0.09 ohm)
+   * - Band bank bit 0, per side, switch on
+     - 4.4
+     - 5 drain strips of 11 licon (3.4 ohm), m2 line and via1 (0.35 ohm), vias (0.32 ohm),
+       9 um of m4 strap and top plate (0.19 ohm)
+   * - Band bank tank bus
+     - 0.2
+     - 12 um of the 3 um m4 bus from its middle to each unit
+   * - Pair drain contacts, per device
+     - 1.7
+     - 12 drain strips of 11 licon (1.4 ohm), via1 at two cuts a strip (0.19 ohm), mcon and
+       m1 (0.1 ohm). This path carries the drain current; the tank's capacitive current
+       through it is small
+   * - Pair gate, per device
+     - 26
+     - 24 fingers contacted at one end: poly 48.2 x 26.7 / 3 = 428 ohm, one licon (152
+       ohm), li stub (27 ohm)
+   * - Tank bus between the leaves
+     - 0.1
+     - not drawn. We assume 10 um of stacked m4 and m5 over 150 um with the loads spread
+       along it
+
+Referred to the varactor's tank port at mid-tune (coupling branch about 1.4 pF with about
+2.3 ohm, trim 1.78 pF with 0.1 ohm), the varactor looks like about 0.5 ohm in series.
+
+Layout failures
+~~~~~~~~~~~~~~~
+
+- The first varactor lifted its gate to the coupling MIMs through one stack of about a
+  square micron, with two via2 and two via3 cuts: about 4.5 ohm in series with each half,
+  which would have held the varactor branch's Q between 3 and 10. The gate bars now run into a column of
+  m1 to m4 over the whole block (648, 455 and 384 cuts), under 0.05 ohm.
+- The generator joins the bottom plates of a MIM column only through an m4 strip 0.52 um
+  wide along one side, 9.6 ohm from end to end of the 106 um column. We merged the plates
+  in m3 and tied the column's foot to the tank strap with 462 via3.
+- The first band bank stacks had six via2 and six via3 cuts, about 1.1 ohm. They are 3 um
+  stacks with 21 of each now.
+- DRC on the first drawings: a 0.05 um m1 notch between the top gate bar and the bias
+  resistor's head (the resistor moved up 1 um); varactor rows more than 15 um from a tap (LU.2,
+  taps added at both row ends); a band bank via stack 0.6 um from a MIM's bottom plate and
+  0.8 um from its capm (1.2 and 1.34 um asked, the MIMs moved out 1 um); the inverters' unused gate pads under the m1 area
+  rule (extended); via1 flush with the end of an m2 riser (met2.5).
+- Magic's ext2spice, without ``-d``, wrote the pair's whole CS diffusion (38 um2) onto one
+  dummy on top of the fingers' shares, which doubled the diffusion on CS. Our extraction
+  runs with ``-d``, which shares each node's area out among the devices on it.
+
 Tools
 -----
 

@@ -108,7 +108,9 @@ rect psc [expr {-$c - 0.085}] [expr {-$ry - 0.335}] [expr {$c + 0.085}] [expr {-
 rect psc [expr {-$c - 0.085}] [expr {-$ry + 0.2}] [expr {-$c + 0.085}] [expr {$ry - 0.2}]
 rect psc [expr {$c - 0.085}] [expr {-$ry + 0.2}] [expr {$c + 0.085}] [expr {$ry - 0.2}]
 rect mcon [expr {-$c - 0.085}] [expr {$ry + 0.165}] [expr {$c + 0.085}] [expr {$ry + 0.335}]
+rect mcon [expr {-$c - 0.085}] [expr {-$ry - 0.335}] [expr {$c + 0.085}] [expr {-$ry - 0.165}]
 rect m1 -$rx $ry $rx [expr {$ry + 0.9}]
+rect m1 -$rx [expr {-$ry - 0.9}] $rx -$ry
 
 # PORTS
 foreach {net layer y} [list TANKP metal2 1.45 TANKN metal2 -1.45 CS metal2 0 VSS metal1 [expr {$ry + 0.7}]] {
