@@ -186,11 +186,26 @@ the top of BAND 0 by about 1.2% (35 MHz).
 
 With the three drawn leaves extracted, the tail from its schematic, and the estimated tank
 load cut from 151 to 20 fF (the 2% MIM part dropped, the 20 fF of routing between leaves
-kept), the bands at tt run from 2.105 to 2.716 GHz with a smallest overlap of 90 MHz, against
-2.150 to 2.808 GHz and 99 MHz on the schematic. With the estimate left at 151 fF they run from
-2.081 to 2.666 GHz with 87 MHz. Both runs are ``signoff sim`` of the core configuration's
-tuning bench with the tail's layout set to none, at tt, on 2026-12-24; that deck prints the
-band frequencies but no ``coverage_mhz`` yet.
+kept), the bands move as below. With the estimate left at 151 fF they run from 2.081 to
+2.666 GHz at tt with 87 MHz. The runs are ``signoff sim`` of the core configuration's tuning
+bench with the tail's layout set to none, on 2026-12-24; that deck prints the band
+frequencies but no ``coverage_mhz`` yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic (GHz, MHz)
+     - Drawn leaves extracted (GHz, MHz)
+   * - tt
+     - 2.150 to 2.808, 99
+     - 2.105 to 2.716, 90
+   * - ss
+     - 2.059 to 2.740, 103
+     - 2.020 to 2.653, 94
+   * - ff
+     - 2.251 to 2.865, 71
+     - 2.199 to 2.767, 65
 
 Series resistance
 ~~~~~~~~~~~~~~~~~
