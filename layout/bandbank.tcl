@@ -1,8 +1,3 @@
-# Band bank: per bit a switch between two MIMs that hang on TANKP and TANKN, the
-# switch nodes held at VDD through res_high_po while it is off, and two inverters
-# for its gate. Bit 0 is drawn below bit 1, and each bit is mirrored about x = 0
-# but for its logic.
-
 proc rect {layer x0 y0 x1 y1} {
     global yo
     box values ${x0}um [expr {$y0 + $yo}]um ${x1}um [expr {$y1 + $yo}]um
@@ -40,20 +35,20 @@ proc inverter {x} {
 }
 
 # DEVICES
-load bank_pmos -silent
+load bank_pmos -silent  ;# logic size, lvt for ss
 sky130::sky130_fd_pr__pfet_01v8_lvt_draw [dict merge [sky130::sky130_fd_pr__pfet_01v8_lvt_defaults] \
     {w 2 l 0.35 nf 1 guard 0 viagate 100}]
-load bank_nmos -silent
+load bank_nmos -silent  ;# logic size
 sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
     {w 1 l 0.15 nf 1 guard 0 viagate 100}]
-load bank_bias -silent
+load bank_bias -silent  ;# 20 kohm holds the off switch at VDD under the swing
 sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
     {l 21 guard 0}]
 foreach {bit fingers cap} {0 10 15.55  1 20 22.1} {
-    load bank_switch$bit -silent
+    load bank_switch$bit -silent    ;# on-state Q near 30, small off capacitance
     sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
         [list w 4 l 0.15 nf $fingers guard 0 viagate 0]]
-    load bank_cap$bit -silent
+    load bank_cap$bit -silent       ;# 0.23 and 0.46 pF differential steps
     sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
         [list w $cap l $cap]]
 }
@@ -62,6 +57,7 @@ load bandbank -silent
 set xr 6.6      ;# bias resistors
 set xs 32.56    ;# outer edge of the MIMs' bottom-plate strips
 
+# Bit 0 is drawn below bit 1, each mirrored about x = 0 but for its logic.
 foreach {bit fingers cap ycap} {0 10 15.55 3.5  1 20 22.1 1.0} {
     set yo [expr {29.0 * $bit}]
     set half [expr {$fingers * 0.24}]

@@ -1,16 +1,15 @@
-# Flat capacitance-only extraction of build/layout/$CELL.gds into $CELL.flat.spice.
-# The cell is flattened first, because the finger units overlap at their shared
-# diffusions.
-
 set cell $env(CELL)
 crashbackups stop
 drc off
 gds read $cell.gds
 load $cell
+
+# Flattened first, because the finger units overlap at their shared diffusions
 flatten ${cell}_flat
 load ${cell}_flat
 select top cell
 
+# CAPACITANCE ONLY
 extract do local
 extract do capacitance
 extract do aliases

@@ -1,6 +1,3 @@
-# Cross-coupled pair: M1 (drain TANKP, gate TANKN) and M2 (drain TANKN, gate TANKP)
-# in one row of 2-finger units, dummies at both ends, every source on CS.
-
 proc rect {layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
     paint $layer

@@ -1,7 +1,3 @@
-# Varactor tank: inversion-mode nfet varactors coupled to TANKP and TANKN through
-# MIMs, gates biased from VTUNE, a trim MIM on each tank node. The N half is drawn
-# on the right and the P half is its mirror image.
-
 # The bias resistor's length comes from the schematic netlist, so that a new value
 # in xschem/gen/core.py reaches the layout.
 set netlist [open ../xschem/varactor.spice]
@@ -33,16 +29,16 @@ proc tap {x0 x1 y} {
 }
 
 # DEVICES
-load var_mos -silent
+load var_mos -silent    ;# a quarter of 600/0.5 um, L 0.5 keeps Q near 60 in depletion
 sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
     {w 5 l 0.5 nf 30 guard 0 viagate 100}]
-load var_couple -silent
+load var_couple -silent ;# 4 x 25 um, twice the varactor at 1.4 V
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
     {w 25 l 25 nx 1 ny 4}]
-load var_trim -silent
+load var_trim -silent   ;# sets the top of BAND 0
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
     {w 29.8 l 29.8}]
-load var_bias -silent
+load var_bias -silent   ;# about 2 kohm, the kit's 1.41 um width
 sky130::sky130_fd_pr__res_high_po_1p41_draw [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] \
     [list l $bias_length guard 0]]
 
@@ -56,6 +52,7 @@ set xc 47.93    ;# coupling MIM column
 set yc 56.0
 set yr [expr {[lindex $rows end] + 3.3 + 3.1 + $bias_length / 2.0}]
 
+# The N half is drawn on the right and the P half is its mirror image.
 foreach side {1 -1} {
     # Four rows of 30 fingers of 5/0.5. Each gate is contacted at both ends, so
     # the poly adds about 0.3 ohm to the varactor's series resistance.

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Fold the parallel MOS fingers of a flat Magic netlist into one device each."""
 import argparse
 import re
 import sys
@@ -156,7 +155,7 @@ def schematic_ports(path, cell):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Fold the parallel MOS fingers of a flat Magic netlist into one device each.")
     parser.add_argument("flat", help="flat netlist from layout/extract.tcl")
     parser.add_argument("output")
     parser.add_argument("--cell", required=True)

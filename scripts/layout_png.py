@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Render build/layout/CELL.gds of each named cell to doc/layout_CELL.png."""
 import argparse
 import sys
 from pathlib import Path
@@ -53,7 +52,7 @@ def render(gds, png):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Render build/layout/CELL.gds of each cell to doc/layout_CELL.png.")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--gds-dir", default=str(ROOT / "build" / "layout"))
     parser.add_argument("--out-dir", default=str(ROOT / "doc"))
