@@ -7,6 +7,7 @@ close $netlist
 proc rect {layer x0 y0 x1 y1} {
     global side
     if {$side < 0} { lassign [list [expr {-$x1}] [expr {-$x0}]] x0 x1 }
+    lassign [list [expr {min($y0, $y1)}] [expr {max($y0, $y1)}]] y0 y1
     box values ${x0}um ${y0}um ${x1}um ${y1}um
     paint $layer
 }
@@ -43,7 +44,7 @@ sky130::sky130_fd_pr__res_high_po_1p41_draw [dict merge [sky130::sky130_fd_pr__r
     [list l $bias_length guard 0]]
 
 load varactor -silent
-set rows {37.5 44.0 50.5 57.0}
+set rows {37.5 44.4 51.3 58.2}
 set xm 13.2     ;# centre of the varactor rows
 set xg 28.05    ;# gate column and bias resistor
 set xt 17.0     ;# trim MIM
@@ -54,9 +55,20 @@ set yr [expr {[lindex $rows end] + 3.3 + 3.1 + $bias_length / 2.0}]
 
 # The N half is drawn on the right and the P half is its mirror image.
 foreach side {1 -1} {
-    # Four rows of 30 fingers of 5/0.5. Each gate is contacted at both ends, so
-    # the poly adds about 0.3 ohm to the varactor's series resistance.
-    foreach y $rows { place var_mos $xm $y }
+    # Four rows of 30 fingers of 5/0.5 um, each gate contacted at both ends. The
+    # generator's pads hold one licon of 152 ohm, so each pad gets a second one.
+    foreach y $rows {
+        place var_mos $xm $y
+        for {set k 0} {$k < 30} {incr k} {
+            set x [expr {$xm + ($k - 14.5) * 0.79}]
+            foreach s {1 -1} {
+                rect poly [expr {$x - 0.25}] [expr {$y + $s * 2.9}] [expr {$x + 0.25}] [expr {$y + $s * 3.25}]
+                rect pc [expr {$x - 0.17}] [expr {$y + $s * 3.03}] [expr {$x + 0.17}] [expr {$y + $s * 3.2}]
+                rect locali [expr {$x - 0.25}] [expr {$y + $s * 2.69}] [expr {$x + 0.25}] [expr {$y + $s * 3.25}]
+                rect mcon [expr {$x - 0.085}] [expr {$y + $s * 3.05}] [expr {$x + 0.085}] [expr {$y + $s * 3.22}]
+            }
+        }
+    }
     place var_couple $xc $yc
     place var_trim $xt $yt
     place var_bias $xg $yr
