@@ -102,18 +102,19 @@ kit's device generators (``make layout``), and are signed off on our own extract
 fingers folded into one device with ``nf`` by ``scripts/fold_fingers.py``.
 
 - The pair is one row of 26 two-finger units of 4/0.15 um: a dummy, then ABBA BAAB three
-  times, then a dummy, so every source diffusion is CS. The plan asked for drain and gate
-  straps mirrored about the axis. At the minimum finger pitch the generator contacts the two
-  fingers of a unit at opposite ends of the poly, and a mirror image would put two contacts
-  side by side at the centre. The order is therefore antisymmetric about the centre, and a
-  half turn maps M1 with TANKP's drain line, gate buses and m3 straps onto M2 with TANKN's.
+  times, then a dummy, so every source diffusion is CS. MBARO-tank architecture (Layout)
+  asks for drain and gate straps mirrored about the cell's axis. At the minimum finger
+  pitch the generator contacts the two fingers of a unit at opposite ends of the poly, and a
+  mirror image would put two contacts side by side at the centre. The order is therefore
+  antisymmetric about the centre, and a half turn maps M1 with TANKP's drain line, gate
+  buses and m3 straps onto M2 with TANKN's.
 - The varactor's N half is drawn on the right and the P half is its mirror image. Each half
-  has four rows of 30 fingers of 5/0.5 um with a tap at each row end, a column of four
-  coupling MIMs with their bottom plates merged in m3, the trim MIM, and the 1.41 um
-  res_high_po, inside one guard ring. The gate bars between the rows run into a column of
-  m1 to m4 that lands on two of the coupling MIMs' top plates. The resistor's length is read
-  from the schematic netlist, so a new ``var_res_l`` in ``xschem/gen/core.py`` needs only
-  ``make netlist layout extract``.
+  has four rows of 30 fingers of 5/0.5 um with two licon at each end of every gate and a tap
+  at each row end, a column of four coupling MIMs with their bottom plates merged in m3, the
+  trim MIM, and the 1.41 um res_high_po, inside one guard ring. The gate bars between the
+  rows run into a column of m1 to m4 that lands on two of the coupling MIMs' top plates. The
+  resistor's length is read from the schematic netlist, so a new ``var_res_l`` in
+  ``xschem/gen/core.py`` needs only ``make netlist layout extract``.
 - The band bank stacks bit 1 over bit 0. Each bit's two MIMs sit mirrored about its switch,
   with their bottom plates outward on the TANKP and TANKN buses (m4, 3 um) and their top
   plates lifted from the switch lines by 3 um via stacks. The bias resistors stand mirrored
@@ -141,9 +142,9 @@ smallest overlap 99 MHz, as before).
 Extraction
 ~~~~~~~~~~
 
-Magic's own extraction writes every finger as a device. The folded netlist keeps the
-schematic's port order and Magic's coupling capacitors as they are. Wiring capacitance is the
-sum of the coupling capacitors on a net (``make extract``, 2026-12-24).
+Magic's own extraction, which signoff also runs, writes every finger as a device. The folded
+netlist keeps the schematic's port order and Magic's coupling capacitors as they are. Wiring
+capacitance is the sum of the coupling capacitors on a net (``make extract``, 2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -173,21 +174,21 @@ sum of the coupling capacitors on a net (``make extract``, 2026-12-24).
      - 90.6
      -
 
-The pair's two dummies fold into one device (the match drops shorted devices). Of the pair's tank
-capacitance, 23.1 fF on each side is to CS and 18.9 fF is between TANKP and TANKN.
+The pair's two dummies fold into one device (the match drops shorted devices). Of the pair's
+tank capacitance, 23.1 fF on each side is to CS and 18.9 fF is between TANKP and TANKN.
 
 Magic adds an m4 to m3 overlap capacitance of 84 aF/um2 under every MIM, in parallel with the
 MIM device. The capm plate shields m4 from m3 there, so we take this term as spurious. It is
 4.2 to 4.4% of each MIM: 210 fF of the varactor's TANK-to-gate capacitance, 75 fF of its
 TANK-to-VSS capacitance and 61 fF of the band bank's per side. It is left in, because a
-netlist without it holds 381 fF of the varactor's 950 fF and fails the rule that the
+netlist without it holds 396 fF of the varactor's 965 fF and fails the rule that the
 project's extraction keeps at least half of Magic's capacitance. By our estimate it lowers
 the top of BAND 0 by about 1.2% (35 MHz).
 
 With the three drawn leaves extracted, the tail from its schematic, and the estimated tank
 load cut from 151 to 20 fF (the 2% MIM part dropped, the 20 fF of routing between leaves
-kept), the bands move as below. With the estimate left at 151 fF they run from 2.081 to
-2.666 GHz at tt with 87 MHz. The runs are ``signoff sim`` of the core configuration's tuning
+kept), the bands move as below. With the estimate left at 151 fF they run from 2.080 to
+2.664 GHz at tt with 87 MHz. The runs are ``signoff sim`` of the core configuration's tuning
 bench with the tail's layout set to none, on 2026-12-24; that deck prints the band
 frequencies but no ``coverage_mhz`` yet.
 
@@ -199,13 +200,13 @@ frequencies but no ``coverage_mhz`` yet.
      - Drawn leaves extracted (GHz, MHz)
    * - tt
      - 2.150 to 2.808, 99
-     - 2.105 to 2.716, 90
+     - 2.104 to 2.714, 90
    * - ss
      - 2.059 to 2.740, 103
-     - 2.020 to 2.653, 94
+     - 2.019 to 2.651, 93
    * - ff
      - 2.251 to 2.865, 71
-     - 2.199 to 2.767, 65
+     - 2.198 to 2.765, 65
 
 Series resistance
 ~~~~~~~~~~~~~~~~~
@@ -227,11 +228,11 @@ counts were taken from the GDS.
      - Ohm
      - Derivation
    * - Varactor gate side, per half
-     - 1.3
-     - 120 fingers, each contacted at both ends: poly 48.2 x 10 / 12 = 40 ohm, one licon at
-       each end (76 ohm), so 116 ohm a finger and 0.97 ohm in all; m1 gate bars 0.21 ohm
-       (current collected along 24 um bars of 1.18 and 0.64 um); mcon, via column and m4
-       0.08 ohm
+     - 0.9
+     - 120 fingers, each contacted at both ends: poly 48.2 x 10 / 12 = 40 ohm, two licon at
+       each end (38 ohm), so 78 ohm a finger and 0.65 ohm in all; m1 gate bars 0.17 ohm
+       (current collected along 24 um bars of 1.58 and 0.64 um); mcon, via column and m4
+       0.06 ohm
    * - Varactor channel, per half
      - 0.3 to 0.9
      - L / (12 W un Cox (VG - Vt)) with un Cox about 250 uA/V2, at VG - Vt of 0.9 and 0.3 V.
@@ -276,25 +277,31 @@ counts were taken from the GDS.
        along it
 
 Referred to the varactor's tank port at mid-tune (coupling branch about 1.4 pF with about
-2.3 ohm, trim 1.78 pF with 0.1 ohm), the varactor looks like about 0.5 ohm in series.
+1.9 ohm, trim 1.78 pF with 0.1 ohm), the varactor looks like about 0.4 ohm in series. The
+coupling branch's 1.9 ohm against its 47 ohm of reactance is a parallel resistance of about
+1.2 kohm on each tank node, so it is the loss to put into the core first.
 
 Layout failures
 ~~~~~~~~~~~~~~~
 
 - The first varactor lifted its gate to the coupling MIMs through one stack of about a
   square micron, with two via2 and two via3 cuts: about 4.5 ohm in series with each half,
-  which would have held the varactor branch's Q between 3 and 10. The gate bars now run into a column of
-  m1 to m4 over the whole block (648, 455 and 384 cuts), under 0.05 ohm.
+  which would have held the varactor branch's Q between 3 and 10. The gate bars now run into
+  a column of m1 to m4 over the whole block (648, 455 and 384 cuts), under 0.05 ohm.
+- The generator's gate pads hold one licon each, 152 ohm, which made the licon the largest
+  part of the varactor's gate resistance (0.63 ohm a half). A second licon on every pad,
+  with the rows 0.4 um further apart, brought the gate side from 1.3 to 0.9 ohm.
 - The generator joins the bottom plates of a MIM column only through an m4 strip 0.52 um
   wide along one side, 9.6 ohm from end to end of the 106 um column. We merged the plates
   in m3 and tied the column's foot to the tank strap with 462 via3.
 - The first band bank stacks had six via2 and six via3 cuts, about 1.1 ohm. They are 3 um
   stacks with 21 of each now.
 - DRC on the first drawings: a 0.05 um m1 notch between the top gate bar and the bias
-  resistor's head (the resistor moved up 1 um); varactor rows more than 15 um from a tap (LU.2,
-  taps added at both row ends); a band bank via stack 0.6 um from a MIM's bottom plate and
-  0.8 um from its capm (1.2 and 1.34 um asked, the MIMs moved out 1 um); the inverters' unused gate pads under the m1 area
-  rule (extended); via1 flush with the end of an m2 riser (met2.5).
+  resistor's head (the resistor moved up 1 um); varactor rows more than 15 um from a tap
+  (LU.2, taps added at both row ends); a band bank via stack 0.6 um from a MIM's bottom
+  plate and 0.8 um from its capm (1.2 and 1.34 um asked, the MIMs moved out 1 um); the
+  inverters' unused gate pads under the m1 area rule (extended); via1 flush with the end of
+  an m2 riser (met2.5).
 - Magic's ext2spice, without ``-d``, wrote the pair's whole CS diffusion (38 um2) onto one
   dummy on top of the fingers' shares, which doubled the diffusion on CS. Our extraction
   runs with ``-d``, which shares each node's area out among the devices on it.
