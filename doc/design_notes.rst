@@ -377,9 +377,9 @@ in place of 2 kohm (buffer bench at ss, 1.62 V, -40 C, ``signoff sim design/runs
 BAND 3 (0.392 to 0.385 V) and by 2.6% at CODE 7, BAND 0 (1.138 to 1.108 V), and the output
 power by 0.12 dB. Halving R gains up to 3 dB on the FM term for
 about 0.4 dB on the thermal term (L goes as the cube of the tank's parallel resistance at a
-fixed tail current), so the resistors are now half as long (W 1 um, L 2.5 um). Their noise
-reads as 1.19 kohm in ``.noise`` (4.44 nV/rtHz, same command), because the contacts do not
-halve, and the FM term at the peak gain is -118.8 dBc/Hz at 27 C. Spreading the C-V
+fixed tail current), so the resistors now have half the squares (W 1.41 um, L 3.5 um, a
+width that the kit's generator draws). Their noise reads as 1.08 kohm in ``.noise``
+(4.23 nV/rtHz, same command), and the FM term at the peak gain is -119.3 dBc/Hz at 27 C. Spreading the C-V
 transition over more of 0.2 to 1.4 V would lower the peak gain itself and is left for later.
 
 Output power at slow and hot
