@@ -11,6 +11,10 @@ vcs cs 0 dc {vcs} ac 1
 xpair tankp tankn cs 0 pair
 cwire_cs cs 0 15f
 
+* The filter coil stands apart, so that its inductance is read from the same model that
+* the core uses.
+xfilter coil_a 0 filtercoil
+
 .control
 set num_threads=1
 
@@ -26,7 +30,7 @@ echo "cs_switched_ff = $&c_switched"
 
 * Filter coil resonance with the mean of the two states
 let c_mean = (ac1.c_balanced + c_switched) / 2
-let f_filter_ghz = 1 / (2 * pi * sqrt(7.85e-9 * c_mean * 1e-15)) / 1e9
+let f_filter_ghz = 1 / (2 * pi * sqrt(@l.xfilter.l1[inductance] * c_mean * 1e-15)) / 1e9
 echo "cs_mean_ff = $&c_mean"
 echo "f_filter_ghz = $&f_filter_ghz"
 .endc

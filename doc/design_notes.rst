@@ -404,3 +404,19 @@ moves less at 2f0 for the same switching. The shunt half of the gate divider wen
 0.11 pF to 0.02 pF, and the tail from 740 to 1300 units (3.35 to about 5.4 mA at tt). Supply
 current at CODE 7 is now 10.8 mA at tt (``signoff sim signoff/mbaro_tank.toml supply --corner
 tt``), against 13 mA.
+
+Filter coil against the drawn pair
+----------------------------------
+
+The filter coil was sized for 0.14 pF on CS. With the drawn pair, ``.ac`` of the extracted
+pair alone at 4.8 GHz (``signoff sim design/runs.toml filter --corner tt``, 2026-12-24) gives
+240 fF with the pair balanced and 219 fF with 1 V of differential swing, one device off, so
+the mean is 230 fF with the 15 fF routing estimate. Against the 7.85 nH coil that is a
+resonance of 3.75 GHz, 23% below 2f0 at the centre of 2.30 to 2.55 GHz (4.85 GHz), where the
+filter would help little. The schematic's own devices already gave 178 fF (4.26 GHz).
+
+The coil is now 4.79 nH with 18.1 ohm in series, which resonates with 230 fF at 4.80 GHz at
+Q 8. Across the bands at tt and 0.8 V, 2f0 runs from 4.35 GHz (BAND 3) to 5.13 GHz (BAND 0),
+so the filter sits within 10% of 2f0 in every band. The capacitance is a small-signal one at
+two frozen states. The mean over a cycle, which the model's noise estimate will weigh, can
+differ.

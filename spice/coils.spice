@@ -13,9 +13,10 @@ k1 l1 l2 0.5
 .ends tankcoil
 
 * FILTER COIL
-* 7.85 nH resonates with about 0.14 pF at CS (pair Cgs and Csb, dummies, wiring)
-* at 4.8 GHz. Series R of 29.6 ohm sets Q 8 there.
+* 4.79 nH resonates at 4.8 GHz with the 0.23 pF that the drawn pair puts on CS (its
+* Cgs and Csb, dummies and wiring, the mean of the balanced and switched states, with
+* 15 fF of routing to the coil). Series R of 18.1 ohm sets Q 8 there.
 .subckt filtercoil A B
-l1 A mid 7.85n
-r1 mid B 29.6
+l1 A mid 4.79n
+r1 mid B 18.1
 .ends filtercoil
