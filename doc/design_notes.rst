@@ -416,7 +416,8 @@ resonance of 3.75 GHz, 23% below 2f0 at the centre of 2.30 to 2.55 GHz (4.85 GHz
 filter would help little. The schematic's own devices already gave 178 fF (4.26 GHz).
 
 The coil is now 4.79 nH with 18.1 ohm in series, which resonates with 230 fF at 4.80 GHz at
-Q 8. Across the bands at tt and 0.8 V, 2f0 runs from 4.35 GHz (BAND 3) to 5.13 GHz (BAND 0),
-so the filter sits within 10% of 2f0 in every band. The capacitance is a small-signal one at
+Q 8. At tt and 0.8 V, 2f0 runs from 4.35 GHz in BAND 3 to 5.13 GHz in BAND 0 (the tuning-gain
+run above, on the schematic), so the filter sits 10% above 2f0 in BAND 3 and 6% below it in
+BAND 0. The capacitance is a small-signal one at
 two frozen states. The mean over a cycle, which the model's noise estimate will weigh, can
 differ.
