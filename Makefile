@@ -12,7 +12,7 @@ export TMPDIR ?= /tmp
 
 .PHONY: all netlist layout extract rtl sim test pytest signoff clean sequencer-bench crossings kv
 
-all: netlist rtl
+all: netlist layout extract rtl
 
 # LEAF NETLISTS
 # xschem exits 1 with no netlist where HOME has no .xschem folder, and drops
@@ -73,7 +73,7 @@ pytest:
 # Every configuration in signoff/ runs whole, and each one's verdict counts.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlist layout rtl pytest
+test: netlist layout extract rtl pytest
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
