@@ -10,10 +10,11 @@ proc place {cell x y {orient 0}} {
     getcell $cell $orient child 0 0
 }
 
-# Via1 column on a switch finger strip
+# Via1 and m2 along a whole switch finger strip
 proc strap {x y0 y1} {
-    rect m1 [expr {$x - 0.13}] [expr {$y0 - 0.08}] [expr {$x + 0.13}] [expr {$y1 + 0.08}]
+    rect m1 [expr {$x - 0.13}] [expr {$y0 - 0.1}] [expr {$x + 0.13}] [expr {$y1 + 0.1}]
     rect via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+    rect m2 [expr {$x - 0.14}] [expr {$y0 - 0.05}] [expr {$x + 0.14}] [expr {$y1 + 0.05}]
 }
 
 # Inverter at x: pfet over nfet, input from the right at y -0.8, output on the left
@@ -45,9 +46,9 @@ load bank_bias -silent  ;# 20 kohm holds the off switch at VDD under the swing
 sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
     {l 21 guard 0}]
 foreach {bit fingers cap} {0 10 15.55  1 20 22.1} {
-    load bank_switch$bit -silent    ;# on-state Q near 30, small off capacitance
+    load bank_switch$bit -silent    ;# 240 and 480 um, on resistance against the BAND 3 amplitude at ss
     sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
-        [list w 4 l 0.15 nf $fingers guard 0 viagate 0]]
+        [list w 24 l 0.15 nf $fingers guard 0 viagate 0]]
     load bank_cap$bit -silent       ;# 0.23 and 0.46 pF differential steps
     sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
         [list w $cap l $cap]]
@@ -58,8 +59,8 @@ set xr 6.6      ;# bias resistors
 set xs 32.56    ;# outer edge of the MIMs' bottom-plate strips
 
 # Bit 0 is drawn below bit 1, each mirrored about x = 0 but for its logic.
-foreach {bit fingers cap ycap} {0 10 15.55 3.5  1 20 22.1 1.0} {
-    set yo [expr {29.0 * $bit}]
+foreach {bit fingers cap ycap} {0 10 15.55 19.0  1 20 22.1 19.0} {
+    set yo [expr {48.5 * $bit}]
     set half [expr {$fingers * 0.24}]
 
     # MIMs with their bottom plates outward, top plates toward the switch
@@ -68,38 +69,60 @@ foreach {bit fingers cap ycap} {0 10 15.55 3.5  1 20 22.1 1.0} {
     place bank_cap$bit $xcap $ycap
 
     # SWITCH
-    # Odd strips go to SP above the centre line, even strips to SN below it.
-    place bank_switch$bit 0 9.0
+    # Every strip is strapped in m2 over its whole length. Odd strips go to SP and
+    # even strips to SN through a comb of m3 bars, three for each net, whose spines
+    # stand beside the bias resistors' heads.
+    place bank_switch$bit 0 19.0
     for {set k 0} {$k <= $fingers} {incr k} {
         set x [expr {($k - $fingers / 2) * 0.48}]
-        if {$k % 2} { strap $x 9.35 10.85 } else { strap $x 7.15 8.65 }
+        strap $x 7.1 30.9
+        for {set j [expr {1 - $k % 2}]} {$j < 6} {incr j 2} {
+            set yb [expr {7.3 + 4.0 * $j}]
+            rect via2 [expr {$x - 0.14}] [expr {$yb + 0.1}] [expr {$x + 0.14}] [expr {$yb + 3.1}]
+        }
     }
-    rect m2 [expr {-$xr - 0.4}] 9.3 [expr {$half + 0.3}] 10.9
-    rect m2 [expr {-$half - 0.3}] 7.1 [expr {$xr + 0.4}] 8.7
-    rect m2 [expr {$xr - 0.7}] 7.1 [expr {$xr + 0.7}] 12.3
-    rect m2 [expr {-$xr - 0.7}] 9.3 [expr {-$xr + 0.7}] 12.3
+    for {set j 0} {$j < 6} {incr j} {
+        set yb [expr {7.3 + 4.0 * $j}]
+        if {$j % 2} {
+            rect m3 [expr {-$xr - 0.7}] $yb [expr {$half + 0.3}] [expr {$yb + 3.2}]
+        } else {
+            rect m3 [expr {-$half - 0.3}] $yb [expr {$xr + 0.7}] [expr {$yb + 3.2}]
+        }
+    }
     set edge [expr {$half + 0.65}]
-    rect locali -$edge 11.19 $edge 11.36
+    rect locali -$edge 31.19 $edge 31.36
     rect locali -$edge 6.64 $edge 6.81
-    rect locali -$edge 6.64 [expr {-$edge + 0.25}] 11.36
-    rect locali [expr {$edge - 0.25}] 6.64 $edge 11.36
+    rect locali -$edge 6.64 [expr {-$edge + 0.25}] 31.36
+    rect locali [expr {$edge - 0.25}] 6.64 $edge 31.36
+
+    # Taps beside the switch for latch-up, tied over its top to the ring
+    set xtap [expr {$half + 0.99}]
+    foreach x [list -$xtap $xtap] {
+        rect psd [expr {$x - 0.205}] 11.0 [expr {$x + 0.205}] 31.0
+        rect psc [expr {$x - 0.085}] 11.2 [expr {$x + 0.085}] 30.8
+        rect locali [expr {$x - 0.17}] 11.1 [expr {$x + 0.17}] 30.9
+        rect mcon [expr {$x - 0.085}] 11.3 [expr {$x + 0.085}] 30.7
+        rect m1 [expr {$x - 0.17}] 11.1 [expr {$x + 0.17}] 32.2
+    }
+    rect m1 -34.6 31.6 [expr {$xtap + 0.17}] 32.2
 
     # BIAS RESISTORS
     # Top heads on SP and SN, bottom heads on NB. SP and SN are lifted to the MIM
-    # top plates by 3 um stacks beside the heads, about 0.16 ohm a via layer.
+    # top plates by via stacks along the comb's spines.
     foreach sign {-1 1} {
         set x [expr {$sign * $xr}]
         place bank_bias $x -2.0
         rect m1 [expr {$x - 0.16}] 8.5 [expr {$x + 0.16}] 10.55
         rect via1 [expr {$x - 0.13}] 9.35 [expr {$x + 0.13}] 10.45
-        rect m3 [expr {$x - 0.7}] 9.3 [expr {$x + 0.7}] 12.3
-        rect via2 [expr {$x - 0.6}] 9.4 [expr {$x + 0.6}] 12.2
-        rect via3 [expr {$x - 0.6}] 9.4 [expr {$x + 0.6}] 12.2
+        rect m2 [expr {$x - 0.7}] 9.3 [expr {$x + 0.7}] 10.9
+        rect via2 [expr {$x - 0.6}] 9.4 [expr {$x + 0.6}] 10.8
+        rect m3 [expr {$x - 0.7}] 7.3 [expr {$x + 0.7}] 30.5
+        rect via3 [expr {$x - 0.6}] 7.4 [expr {$x + 0.6}] 30.4
         set reach [expr {$xcap - $cap / 2.0 + 1.5}]
         if {$sign < 0} {
-            rect m4 -$reach 9.3 [expr {$x + 0.7}] 12.3
+            rect m4 -$reach 7.3 [expr {$x + 0.7}] 30.5
         } else {
-            rect m4 [expr {$x - 0.7}] 9.3 $reach 12.3
+            rect m4 [expr {$x - 0.7}] 7.3 $reach 30.5
         }
     }
     rect m1 [expr {-$xr - 0.2}] -14.5 [expr {$xr + 0.2}] -12.5
@@ -139,14 +162,14 @@ foreach {bit fingers cap ycap} {0 10 15.55 3.5  1 20 22.1 1.0} {
 set yo 0
 
 # TANK BUSES, VDD SPINE
-rect m4 [expr {-$xs - 2.5}] -11.0 [expr {-$xs + 0.5}] 42.0
-rect m4 [expr {$xs - 0.5}] -11.0 [expr {$xs + 2.5}] 42.0
-rect m1 33.6 4.0 34.2 33.6
+rect m4 [expr {-$xs - 2.5}] 6.0 [expr {-$xs + 0.5}] 80.5
+rect m4 [expr {$xs - 0.5}] 6.0 [expr {$xs + 2.5}] 80.5
+rect m1 33.6 4.0 34.2 53.1
 
 # SUBSTRATE RING
 set rx 35.2
 set yb -16.2
-set yu 44.4
+set yu 83.0
 foreach {x0 y0 x1 y1} [list -$rx $yb $rx [expr {$yb + 0.6}] -$rx [expr {$yu - 0.6}] $rx $yu \
                            -$rx $yb [expr {-$rx + 0.6}] $yu [expr {$rx - 0.6}] $yb $rx $yu] {
     rect psd $x0 $y0 $x1 $y1

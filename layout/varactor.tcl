@@ -21,51 +21,52 @@ proc place {cell x y} {
 # p+ tap beside a varactor row, tied to the row's m2 line
 proc tap {x0 x1 y} {
     set xc [expr {($x0 + $x1) / 2.0}]
-    rect psd $x0 [expr {$y - 2.4}] $x1 [expr {$y + 2.4}]
-    rect psc [expr {$xc - 0.085}] [expr {$y - 2.2}] [expr {$xc + 0.085}] [expr {$y + 2.2}]
-    rect locali [expr {$xc - 0.17}] [expr {$y - 2.3}] [expr {$xc + 0.17}] [expr {$y + 2.3}]
-    rect mcon [expr {$xc - 0.085}] [expr {$y - 1.4}] [expr {$xc + 0.085}] [expr {$y + 1.4}]
-    rect m1 [expr {$xc - 0.17}] [expr {$y - 1.45}] [expr {$xc + 0.17}] [expr {$y + 1.45}]
-    rect via1 [expr {$xc - 0.13}] [expr {$y - 1.4}] [expr {$xc + 0.13}] [expr {$y + 1.4}]
+    rect psd $x0 [expr {$y - 1.2}] $x1 [expr {$y + 1.2}]
+    rect psc [expr {$xc - 0.085}] [expr {$y - 1.0}] [expr {$xc + 0.085}] [expr {$y + 1.0}]
+    rect locali [expr {$xc - 0.17}] [expr {$y - 1.1}] [expr {$xc + 0.17}] [expr {$y + 1.1}]
+    rect mcon [expr {$xc - 0.085}] [expr {$y - 0.9}] [expr {$xc + 0.085}] [expr {$y + 0.9}]
+    rect m1 [expr {$xc - 0.17}] [expr {$y - 0.95}] [expr {$xc + 0.17}] [expr {$y + 0.95}]
+    rect via1 [expr {$xc - 0.13}] [expr {$y - 0.9}] [expr {$xc + 0.13}] [expr {$y + 0.9}]
 }
 
 # DEVICES
-load var_mos -silent    ;# a quarter of 600/0.5 um, L 0.5 keeps Q near 60 in depletion
+load var_mos -silent    ;# a fourteenth of 1400/0.26 um, short fingers contacted at both ends
 sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
-    {w 5 l 0.5 nf 30 guard 0 viagate 100}]
-load var_couple -silent ;# 4 x 25 um, twice the varactor at 1.4 V
+    {w 2 l 0.26 nf 50 guard 0 viagate 100}]
+load var_couple -silent ;# 4 x 28.7 um, twice the varactor at 1.4 V
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-    {w 25 l 25 nx 1 ny 4}]
+    {w 28.7 l 28.7 nx 1 ny 4}]
 load var_trim -silent   ;# sets the top of BAND 0
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-    {w 29.8 l 29.8}]
-load var_bias -silent   ;# about 2 kohm, the kit's 1.41 um width
+    {w 25.9 l 25.9}]
+load var_bias -silent   ;# about 1.2 kohm, the kit's 1.41 um width
 sky130::sky130_fd_pr__res_high_po_1p41_draw [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] \
     [list l $bias_length guard 0]]
 
 load varactor -silent
-set rows {37.5 44.4 51.3 58.2}
-set xm 13.2     ;# centre of the varactor rows
-set xg 28.05    ;# gate column and bias resistor
-set xt 17.0     ;# trim MIM
-set yt 17.6
-set xc 47.93    ;# coupling MIM column
-set yc 56.0
-set yr [expr {[lindex $rows end] + 3.3 + 3.1 + $bias_length / 2.0}]
+set rows {}
+for {set k 0} {$k < 14} {incr k} { lappend rows [expr {32.1 + 4.0 * $k}] }
+set xm 15.1     ;# centre of the varactor rows
+set xg 31.85    ;# gate column and bias resistor
+set xt 15.05    ;# trim MIM
+set yt 15.65
+set xc 53.6     ;# coupling MIM column
+set yc 64.0
+set yr [expr {[lindex $rows end] + 1.8 + 3.1 + $bias_length / 2.0}]
 
 # The N half is drawn on the right and the P half is its mirror image.
 foreach side {1 -1} {
-    # Four rows of 30 fingers of 5/0.5 um, each gate contacted at both ends. The
-    # generator's pads hold one licon of 152 ohm, so each pad gets a second one.
+    # Fourteen rows of 50 fingers of 2/0.26 um, each gate contacted at both ends.
+    # The generator's pads hold one licon of 152 ohm, so each pad gets a second one.
     foreach y $rows {
         place var_mos $xm $y
-        for {set k 0} {$k < 30} {incr k} {
-            set x [expr {$xm + ($k - 14.5) * 0.79}]
+        for {set k 0} {$k < 50} {incr k} {
+            set x [expr {$xm + ($k - 24.5) * 0.55}]
             foreach s {1 -1} {
-                rect poly [expr {$x - 0.25}] [expr {$y + $s * 2.9}] [expr {$x + 0.25}] [expr {$y + $s * 3.25}]
-                rect pc [expr {$x - 0.17}] [expr {$y + $s * 3.03}] [expr {$x + 0.17}] [expr {$y + $s * 3.2}]
-                rect locali [expr {$x - 0.25}] [expr {$y + $s * 2.69}] [expr {$x + 0.25}] [expr {$y + $s * 3.25}]
-                rect mcon [expr {$x - 0.085}] [expr {$y + $s * 3.05}] [expr {$x + 0.085}] [expr {$y + $s * 3.22}]
+                rect poly [expr {$x - 0.165}] [expr {$y + $s * 1.4}] [expr {$x + 0.165}] [expr {$y + $s * 1.77}]
+                rect pc [expr {$x - 0.085}] [expr {$y + $s * 1.55}] [expr {$x + 0.085}] [expr {$y + $s * 1.72}]
+                rect locali [expr {$x - 0.165}] [expr {$y + $s * 1.19}] [expr {$x + 0.165}] [expr {$y + $s * 1.72}]
+                rect mcon [expr {$x - 0.085}] [expr {$y + $s * 1.55}] [expr {$x + 0.085}] [expr {$y + $s * 1.72}]
             }
         }
     }
@@ -76,58 +77,58 @@ foreach side {1 -1} {
     # Sources and drains on VSS, one m2 line a row into the spine on the axis,
     # with a tap at each end of the row for latch-up
     foreach y $rows {
-        rect m2 0 [expr {$y - 1.5}] [expr {$xm + 13.1}] [expr {$y + 1.5}]
+        rect m2 0 [expr {$y - 1.2}] [expr {$xm + 14.8}] [expr {$y + 1.2}]
         tap -0.4 0.4 $y
-        tap [expr {$xm + 12.4}] [expr {$xm + 12.9}] $y
-        for {set k 0} {$k <= 30} {incr k} {
-            set x [expr {$xm + ($k - 15) * 0.79}]
-            rect m1 [expr {$x - 0.13}] [expr {$y - 1.45}] [expr {$x + 0.13}] [expr {$y + 1.45}]
-            rect via1 [expr {$x - 0.13}] [expr {$y - 1.4}] [expr {$x + 0.13}] [expr {$y + 1.4}]
+        tap [expr {$xm + 14.3}] [expr {$xm + 14.8}] $y
+        for {set k 0} {$k <= 50} {incr k} {
+            set x [expr {$xm + ($k - 25) * 0.55}]
+            rect m1 [expr {$x - 0.13}] [expr {$y - 1.0}] [expr {$x + 0.13}] [expr {$y + 1.0}]
+            rect via1 [expr {$x - 0.13}] [expr {$y - 0.95}] [expr {$x + 0.13}] [expr {$y + 0.95}]
         }
     }
 
-    # Gate bars between the rows, into a column of m1 to m4 over the whole block
-    # that lands on two of the coupling MIMs' top plates. A single via stack here
-    # put about 4 ohm in series with the varactor.
-    set bottom [expr {[lindex $rows 0] - 3.3}]
-    set top [expr {[lindex $rows end] + 3.3}]
+    # Gate bars between the rows, into a column of m1 to m4 over the whole block.
+    # The column's m4 runs along the left edge of every coupling MIM's top plate.
+    # A single via stack here put about 4 ohm in series with the varactor.
+    set bottom [expr {[lindex $rows 0] - 1.8}]
+    set top [expr {[lindex $rows end] + 1.8}]
     set gl [expr {$xg - 1.45}]
     set gr [expr {$xg + 1.45}]
-    rect m1 1.5 $bottom $xg [expr {$bottom + 0.64}]
-    rect m1 1.5 [expr {$top - 0.64}] $xg $top
+    rect m1 1.4 $bottom $xg [expr {$bottom + 0.64}]
+    rect m1 1.4 [expr {$top - 0.64}] $xg $top
     foreach lower [lrange $rows 0 end-1] upper [lrange $rows 1 end] {
-        rect m1 1.5 [expr {$lower + 2.66}] $xg [expr {$upper - 2.66}]
+        rect m1 1.4 [expr {$lower + 1.16}] $xg [expr {$upper - 1.16}]
     }
     foreach layer {m1 m2 m3} { rect $layer $gl $bottom $gr $top }
     foreach layer {via1 via2 via3} {
         rect $layer [expr {$gl + 0.1}] [expr {$bottom + 0.1}] [expr {$gr - 0.1}] [expr {$top - 0.1}]
     }
-    rect m4 $gl $bottom [expr {$xc - 12.4}] $top
+    rect m4 $gl [expr {$yc - 59.6}] [expr {$xc - 14.25}] [expr {$yc + 59.6}]
     rect m1 [expr {$xg - 0.65}] $top [expr {$xg + 0.65}] [expr {$yr - 3.4}]
 
     # Bottom plates of the column merged in m3 and tied along the column's foot to
     # the tank strap, which also takes the trim MIM's top plate
-    rect m3 [expr {$xc - 13.43}] -1.4 [expr {$xc + 13.43}] [expr {$yc + 52.6}]
-    rect via3 [expr {$xc - 13.2}] -1.2 [expr {$xc + 13.2}] 1.8
-    rect m4 3.0 -1.4 [expr {$xc + 13.43}] 2.0
-    rect m4 3.0 1.9 30.0 [expr {$yt - 14.6}]
+    rect m3 [expr {$xc - 15.28}] -1.4 [expr {$xc + 15.28}] [expr {$yc + 60.0}]
+    rect via3 [expr {$xc - 15.05}] -1.2 [expr {$xc + 15.05}] 1.8
+    rect m4 3.0 -1.4 [expr {$xc + 15.28}] 2.0
+    rect m4 3.0 1.9 26.0 [expr {$yt - 12.65}]
 
     # Trim bottom plate to VSS across the axis
-    rect m3 0 [expr {$yt - 8.0}] [expr {$xt - 15.0}] [expr {$yt + 8.0}]
+    rect m3 0 [expr {$yt - 8.0}] [expr {$xt - 12.6}] [expr {$yt + 8.0}]
 }
 set side 1
 
 # AXIS SPINE AND VTUNE
-rect m2 -0.8 -1.5 0.8 111.5
+rect m2 -0.8 -1.5 0.8 127.5
 rect via2 -0.7 [expr {$yt - 7.8}] 0.7 [expr {$yt + 7.8}]
 set yv [expr {$yr + $bias_length / 2.0 + 1.0}]
 rect m1 [expr {-$xg - 0.66}] [expr {$yv - 0.6}] [expr {$xg + 0.66}] [expr {$yv + 0.6}]
 
 # GUARD RING
 # p+ tap on VSS, li and m1, tied to the spine through via1 at top and bottom
-set rx 63.2
+set rx 70.75
 set yb -2.5
-set yu 112.0
+set yu 128.0
 foreach {x0 y0 x1 y1} [list -$rx $yb $rx [expr {$yb + 0.6}] -$rx [expr {$yu - 0.6}] $rx $yu \
                            -$rx $yb [expr {-$rx + 0.6}] $yu [expr {$rx - 0.6}] $yb $rx $yu] {
     rect psd $x0 $y0 $x1 $y1

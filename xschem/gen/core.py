@@ -7,8 +7,8 @@ OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().paren
 
 P = dict(
     pair_w=96, pair_nf=24,
-    var_w=600, var_nf=120, var_cap=25, var_cap_mf=4, var_res_w=1.41, var_res_l=3.5,
-    trim=29.8, trim_mf=1,
+    var_w=1400, var_nf=700, var_l=0.26, var_cap=28.7, var_cap_mf=4, var_res_w=1.41, var_res_l=3.5,
+    trim=25.9, trim_mf=1,
     lsb_cap=15.55, msb_cap=22.1, lsb_sw=240, msb_sw=480, bank_res_l=21,
     ctail_mf=6, cfilt_mf=3, rfilt_l=31,
 )
@@ -102,8 +102,9 @@ def varactor(p):
     s = Sheet("core.py")
     s.ports([("iopin", "TANKP"), ("iopin", "TANKN"), ("ipin", "VTUNE"), ("iopin", "VSS")])
     for side, x in (("P", 0), ("N", 400)):
-        s.mos("nfet_01v8", f"MV{side}", x, 0, p["var_w"], 0.5, p["var_nf"], "VSS", f"VG{side}", "VSS", "VSS",
-              "inversion-mode varactor, L 0.5 um keeps Q near 60 in depletion")
+        s.mos("nfet_01v8", f"MV{side}", x, 0, p["var_w"], p["var_l"], p["var_nf"], "VSS", f"VG{side}", "VSS", "VSS",
+              "inversion-mode varactor, L 0.26 um for a low channel resistance, "
+              "the shortest length whose fingers take gate contacts at both ends")
         s.res(f"RV{side}", x, -200, p["var_res_w"], p["var_res_l"], "VTUNE", f"VG{side}", "VSS",
               "about 1.2 kohm, FM noise against tank loss, see the design notes")
         s.cap(f"CV{side}", x + 150, -200, p["var_cap"], p["var_cap"], p["var_cap_mf"], f"VG{side}", f"TANK{side}",
