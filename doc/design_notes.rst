@@ -109,16 +109,20 @@ fingers folded into one device with ``nf`` by ``scripts/fold_fingers.py``.
   antisymmetric about the centre, and a half turn maps M1 with TANKP's drain line, gate
   buses and m3 straps onto M2 with TANKN's.
 - The varactor's N half is drawn on the right and the P half is its mirror image. Each half
-  has four rows of 30 fingers of 5/0.5 um with two licon at each end of every gate and a tap
-  at each row end, a column of four coupling MIMs with their bottom plates merged in m3, the
-  trim MIM, and the 1.41 um res_high_po, inside one guard ring. The gate bars between the
-  rows run into a column of m1 to m4 that lands on two of the coupling MIMs' top plates. The
-  resistor's length is read from the schematic netlist, so a new ``var_res_l`` in
-  ``xschem/gen/core.py`` needs only ``make netlist layout extract``.
-- The band bank stacks bit 1 over bit 0. Each bit's two MIMs sit mirrored about its switch,
-  with their bottom plates outward on the TANKP and TANKN buses (m4, 3 um) and their top
-  plates lifted from the switch lines by 3 um via stacks. The bias resistors stand mirrored
-  beside the switch, and the two inverters sit between them.
+  has 16 rows of 50 fingers of 2/0.26 um with two licon at each end of every gate and a tap
+  at each row end, a column of four 30.7 um coupling MIMs with their bottom plates merged in
+  m3, the 21.9 um trim MIM, and the 1.41 um res_high_po, inside one guard ring. The gate bars
+  between the rows run into a column of m1 to m3, whose m4 runs along the left edge of all
+  four coupling MIMs' top plates. Each row's sources and drains go to VSS on an m2 line into
+  the spine on the axis. The resistor's length is read from the schematic netlist, so a new
+  ``var_res_l`` in ``xschem/gen/core.py`` needs only ``make netlist layout extract``.
+- The band bank stacks bit 1 over bit 0. Each bit's switch has 24 um fingers (10 for bit 0,
+  20 for bit 1) with a p+ tap on each side. Its two MIMs sit mirrored about it, with their
+  bottom plates outward on the TANKP and TANKN buses (m3 and m4, 3 um) and their top plates
+  reached from the switch by an m3 comb: three bars for each of SP and SN across the
+  fingers, each finger strip lifted to its own net's bars by via1 and via2 only under them,
+  and the spines beside the bias resistors' heads lifted to m4 along their whole length. The
+  bias resistors stand mirrored beside the switch, and the two inverters sit between them.
 
 The kit's generator draws res_high_po only at the widths that the kit models (0.35, 0.69,
 1.41, 2.85 and 5.73 um), so the varactor's bias resistor went from 1/5 um to 1.41/7.05 um,
@@ -128,16 +132,17 @@ smallest overlap 99 MHz, as before).
 
 .. figure:: layout_pair.png
 
-   Pair (28 by 11 um). ``$PYTHON_EXE scripts/layout_png.py pair varactor bandbank`` from
-   the GDS of ``make layout``, 2026-12-24, as are the two below.
+   Pair (28 by 11 um). ``$PYTHON_EXE scripts/layout_png.py pair`` from the GDS of
+   ``make layout``, 2026-12-24.
 
 .. figure:: layout_varactor.png
 
-   Varactor (127 by 115 um).
+   Varactor (146 by 139 um). ``$PYTHON_EXE scripts/layout_png.py varactor bandbank`` from
+   the GDS of ``make layout``, 2026-12-24, as is the one below.
 
 .. figure:: layout_bandbank.png
 
-   Band bank (71 by 61 um).
+   Band bank (70 by 99 um).
 
 Extraction
 ~~~~~~~~~~
@@ -162,16 +167,16 @@ capacitance is the sum of the coupling capacitors on a net (``make extract``, 20
      - 49.2
      - 48.0
    * - varactor
-     - 252
+     - 1612
      - 14
-     - 372.5
-     - 372.5
+     - 473.8
+     - 473.8
      -
    * - bandbank
      - 46
      - 18
-     - 89.8
-     - 90.6
+     - 98.8
+     - 99.3
      -
 
 The pair's two dummies fold into one device (the match drops shorted devices). Of the pair's
@@ -179,34 +184,127 @@ tank capacitance, 23.1 fF on each side is to CS and 18.9 fF is between TANKP and
 
 Magic adds an m4 to m3 overlap capacitance of 84 aF/um2 under every MIM, in parallel with the
 MIM device. The capm plate shields m4 from m3 there, so we take this term as spurious. It is
-4.2 to 4.4% of each MIM: 210 fF of the varactor's TANK-to-gate capacitance, 75 fF of its
-TANK-to-VSS capacitance and 61 fF of the band bank's per side. It is left in, because a
-netlist without it holds 396 fF of the varactor's 965 fF and fails the rule that the
-project's extraction keeps at least half of Magic's capacitance. By our estimate it lowers
-the top of BAND 0 by about 1.2% (35 MHz).
+4.2 to 4.4% of each MIM: 317 fF of the varactor's 348 fF from TANK to gate, 40 fF of its
+126 fF from TANK to VSS, and 61 fF of the band bank's per side. It is left in, so that the
+extracted band plan errs low. With the first varactor a netlist without it held 396 fF of
+Magic's 965 fF and failed the rule that the project's extraction keeps at least half of
+Magic's capacitance. With the present one it would hold 954 fF of 1668 fF. By our estimate
+it lowers the top of BAND 0 by about 1.2% (35 MHz).
 
-With the three drawn leaves extracted, the tail from its schematic, and the estimated tank
-load cut from 151 to 20 fF (the 2% MIM part dropped, the 20 fF of routing between leaves
-kept), the bands move as below. With the estimate left at 151 fF they run from 2.080 to
-2.664 GHz at tt with 87 MHz. The runs are ``signoff sim`` of the core configuration's tuning
-bench with the tail's layout set to none, on 2026-12-24; that deck prints the band
-frequencies but no ``coverage_mhz`` yet.
+The bands of the drawn core are run with the three drawn leaves extracted, the tail from its
+schematic, and the estimated tank load cut from 151 to 20 fF (the 2% MIM part dropped, the
+20 fF of routing between leaves kept). These runs are ``signoff sim`` of the core
+configuration's tuning bench on a scratch copy with the tail's layout set to none. Figures
+are the lowest and highest band edge in GHz and the smallest overlap in MHz.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Schematic (GHz, MHz)
-     - Drawn leaves extracted (GHz, MHz)
+     - Schematic, first varactor
+     - Schematic
+     - Drawn leaves extracted
+     - Extracted, 151 fF left in
    * - tt
-     - 2.150 to 2.808, 99
-     - 2.104 to 2.714, 90
+     - 2.157 to 2.738, 112
+     - 2.154 to 2.834, 167
+     - 2.086 to 2.623, 147
+     - 2.062 to 2.577, 142
    * - ss
-     - 2.059 to 2.740, 103
-     - 2.019 to 2.651, 93
+     - 2.067 to 2.671, 117
+     - 2.077 to 2.805, 174
+     - 2.015 to 2.592, 153
+     - 1.993 to 2.547, 148
    * - ff
-     - 2.251 to 2.865, 71
-     - 2.198 to 2.765, 65
+     - 2.257 to 2.793, 86
+     - 2.238 to 2.843, 134
+     - 2.164 to 2.639, 120
+     - 2.137 to 2.593, 116
+
+The schematic columns are ``signoff sim signoff/mbaro_tank.toml tuning --corner C``, the first
+with the 5/0.5 um varactor and the band bank's present switches, the second with the varactor
+below, all on 2026-12-24. The extracted columns are from the same day. Every corner holds the
+design margins on both the schematic and the extraction (lowest edge 2.266 GHz or less,
+highest 2.588 GHz or more, overlap 30 MHz or more), with the least room at the top of the
+extracted bands at ss (4 MHz). With the full 151 fF estimate left on the tank, which counts
+the MIM bottom plates a second time, the top at ss falls 3 MHz short of 2.55 GHz.
+
+Low-loss varactor
+~~~~~~~~~~~~~~~~~
+
+The first varactor's coupling branch had 1.5 to 2.1 ohm in each half against about 47 ohm
+of reactance, most of it in the gate (0.9 ohm) and in the channel at L 0.5 um (0.3 to
+0.9 ohm). The present one has 0.37 to 0.49 ohm (series resistance table below). A resistor
+in series with each of the varactor cell's tank ports shows what this is worth at ss,
+1.62 V, 125 C, where the tank is weakest (``signoff sim`` of the buffer bench of
+``design/runs.toml`` at ``ss_lv_hot`` on a scratch copy of the core with the resistor,
+2026-12-24, present varactor):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Series resistor (ohm)
+     - Amplitude, CODE 0, BAND 3 (V)
+     - Output power (dBm)
+     - Amplitude, CODE 7, BAND 0 (V)
+   * - 0
+     - 0.461
+     - -12.39
+     - 1.082
+   * - 0.25, present varactor's upper estimate
+     - 0.426
+     - -12.90
+     - 0.972
+   * - 0.5, first varactor's upper estimate
+     - 0.395
+     - -13.43
+     - 0.878
+
+The channel term goes as L squared at a fixed gate area, and the gate term as the square of
+the finger width over L, so the new varactor has short fingers at a short length. L is
+0.26 um, the shortest at which the kit's generator contacts every finger at both ends.
+Below that it contacts the fingers at alternate ends, which would give four times the poly
+term and twice the contact term. Fingers are 2 um wide. The quasi-static capacitance of nfet_01v8 with sources, drains and bulk grounded is,
+per um of width (``signoff sim design/runs.toml varcv --corner tt``, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - L (um)
+     - C at 0.2 V (fF/um)
+     - C at 1.4 V (fF/um)
+     - Ratio
+   * - 0.5
+     - 1.49
+     - 4.19
+     - 2.81
+   * - 0.35
+     - 1.32
+     - 3.05
+     - 2.31
+   * - 0.3
+     - 1.22
+     - 2.66
+     - 2.18
+   * - 0.26
+     - 1.14
+     - 2.35
+     - 2.07
+
+The overlap and fringe capacitance does not scale with L, so the ratio falls from 2.8 to 2.1.
+In series with the coupling MIM the first varactor's 2.8 gave a ratio of 2.2 at the tank,
+which no coupling capacitor reaches at L 0.26 um. We therefore kept the tank's swing, not
+its ratio. The varactor grew to 1600 um, so that its swing at the tank between 0.2 and
+1.4 V is 14% above the first cut's (1.05 against 0.92 pF, small-signal at tt). The coupling
+MIMs grew to four of 30.7 um (7.6 pF, about twice the varactor at 1.4 V, as before), and the
+trim MIM fell from 29.8 to 21.9 um to take up the higher minimum.
+
+The first try, 1400 um with 28.7 um MIMs and a 25.9 um trim, matched the schematic's bands
+(2.140 to 2.738 GHz at tt) but missed 2.55 GHz at ss once the leaves were extracted
+(2.510 GHz, and 2.557 at tt and 2.592 at ff, with the 20 fF load). Its varactor gates
+carried 313 fF of wiring to VSS against 106 fF before, and the band bank's wider switches
+add SP to SN coupling. Both lower the top band only after extraction. The larger varactor
+widens the span until both views hold their margins.
 
 Series resistance
 ~~~~~~~~~~~~~~~~~
@@ -228,40 +326,41 @@ counts were taken from the GDS.
      - Ohm
      - Derivation
    * - Varactor gate side, per half
-     - 0.9
-     - 120 fingers, each contacted at both ends: poly 48.2 x 10 / 12 = 40 ohm, two licon at
-       each end (38 ohm), so 78 ohm a finger and 0.65 ohm in all; m1 gate bars 0.17 ohm
-       (current collected along 24 um bars of 1.58 and 0.64 um); mcon, via column and m4
-       0.06 ohm
+     - 0.15
+     - 800 fingers, each contacted at both ends: poly 48.2 x 7.7 / 12 = 31 ohm, two licon at
+       each end (38 ohm), so 69 ohm a finger and 0.086 ohm in all; 17 m1 gate bars of 29 um
+       (15 of 1.68 um, 2 of 0.64 um) with the current collected along them, 0.046 ohm; the
+       column's 1584 via1, 1106 via2 and 948 via3 and the m4 along the MIMs, 0.02 ohm
    * - Varactor channel, per half
-     - 0.3 to 0.9
+     - 0.06 to 0.18
      - L / (12 W un Cox (VG - Vt)) with un Cox about 250 uA/V2, at VG - Vt of 0.9 and 0.3 V.
        Below threshold the path is the substrate under the gate instead, not estimated
    * - Varactor sources and drains, per half
-     - 0.2
-     - 124 strips of 14 licon (0.11 ohm), via1 and mcon (0.01 ohm), four 3 um m2 rows of
-       25 um into the axis (0.09 ohm). P and N return through the axis, so the differential
-       current does not leave the cell
+     - 0.08
+     - 816 strips of 6 licon (0.038 ohm), 5 mcon and 6 via1 a strip (0.003 ohm), 16 m2 rows
+       1.9 um wide and 29 um long into the axis (0.040 ohm). P and N return through the axis,
+       so the differential current does not leave the cell
    * - Coupling MIM plates, per side
-     - 0.14
-     - merged m3 bottom plate fed at its foot, 0.0018 ohm/um with a quarter of the current
-       leaving at each MIM (0.07 ohm), 462 via3 at the foot, top plates fed along an edge or
-       through the generator's 0.52 um stubs (0.05 ohm)
+     - 0.08
+     - merged m3 bottom plate fed at its foot, 0.0014 ohm/um with a quarter of the current
+       leaving at each MIM (0.069 ohm), 560 via3 at the foot, top plates fed along their left
+       edge by the gate column's m4 (0.004 ohm)
    * - Trim MIM plates, per side
-     - 0.1
-     - top plate fed along its lower edge (Rsh / 3), 3.5 um of strap from the coupling
-       column, bottom plate joined to the other half's across the axis
+     - 0.07
+     - top plate fed along its lower edge (Rsh / 3), bottom plate fed along its edge next to
+       the axis (Rsh / 3) through 117 via2 into the spine, joined to the other half's there
    * - Band bank bit 1, per side, switch on
-     - 2.6
-     - 10 drain strips of 11 licon (1.7 ohm), m2 line and via1 (0.36 ohm), 21 via2 and 21
-       via3 (0.32 ohm), m4 strap and top plate (0.09 ohm)
+     - 0.38
+     - 10 drain strips of 70 licon (0.26 ohm), 66 mcon a strip (0.014 ohm), three stacks a
+       strip of 9 via1 and 7 via2 (0.033 ohm), m1 between the stacks (0.005 ohm), m3 bars and
+       171 via3 on the spine (0.037 ohm), m4 strap and top plate (0.022 ohm)
    * - Band bank bit 0, per side, switch on
-     - 4.4
-     - 5 drain strips of 11 licon (3.4 ohm), m2 line and via1 (0.35 ohm), vias (0.32 ohm),
-       9 um of m4 strap and top plate (0.19 ohm)
+     - 0.70
+     - 5 drain strips of 70 licon (0.53 ohm), mcon and the stacks (0.08 ohm), m3 bars and
+       spine (0.033 ohm), 10 um of m4 strap and top plate (0.036 ohm)
    * - Band bank tank bus
-     - 0.2
-     - 12 um of the 3 um m4 bus from its middle to each unit
+     - 0.19
+     - 24 um of the 3 um m3 and m4 bus (1203 via3) from its middle to each unit
    * - Pair drain contacts, per device
      - 1.7
      - 12 drain strips of 11 licon (1.4 ohm), via1 at two cuts a strip (0.19 ohm), mcon and
@@ -276,10 +375,13 @@ counts were taken from the GDS.
      - not drawn. We assume 10 um of stacked m4 and m5 over 150 um with the loads spread
        along it
 
-Referred to the varactor's tank port at mid-tune (coupling branch about 1.4 pF with about
-1.9 ohm, trim 1.78 pF with 0.1 ohm), the varactor looks like about 0.4 ohm in series. The
-coupling branch's 1.9 ohm against its 47 ohm of reactance is a parallel resistance of about
-1.2 kohm on each tank node, so it is the loss to put into the core first.
+Referred to the varactor's tank port at mid-tune (0.8 V: coupling branch about 2.4 pF with
+0.37 to 0.49 ohm, trim 0.97 pF with 0.07 ohm), the varactor looks like 0.19 to 0.25 ohm in
+series on each side. The first varactor's coupling branch, about 1.6 pF with 1.5 to 2.1 ohm,
+gave 0.37 to 0.50 ohm by the same sum. As a parallel resistance on each tank node at
+2.4 GHz the varactor cell goes from about 0.8 to 1.1 kohm to about 1.6 to 2.1 kohm. The band
+bank in BAND 3, each unit with its own bus segment, looks like 0.35 ohm in series on each
+side (1.8 ohm with the first cut's switch wiring).
 
 Layout failures
 ~~~~~~~~~~~~~~~
@@ -302,6 +404,17 @@ Layout failures
   plate and 0.8 um from its capm (1.2 and 1.34 um asked, the MIMs moved out 1 um); the
   inverters' unused gate pads under the m1 area rule (extended); via1 flush with the end of
   an m2 riser (met2.5).
+- The varactor's second licon on each gate pad sat 0.17 um from the generator's, which is
+  legal for licon but not for the mcon above it (mcon.2, 0.19 um). Both moved up 0.02 um.
+- The band bank's 24 um switch fingers reached more than 15 um from the nearest tap
+  (LU.2). Each switch now has a p+ tap on each side, tied in m1 over its top to the ring.
+- Via3 under the band bank's tank buses overlapped the MIM generator's own via3 column and
+  made irregular cuts (KLayout via3.1 and via3.2). The bus via3 now starts beyond it.
+- With every switch strip strapped in m2 over its whole length, SP and SN of bit 1 coupled
+  by 143 fF (72 fF for bit 0) and lowered the top of BAND 0 by about 3% in the extraction.
+  The strips are now lifted only under their own net's m3 bars, which leaves 92 and 46 fF.
+- The varactor's m2 rows, 2.4 um wide, overhung the gate bars' edges. At 1.9 um the gate's
+  wiring capacitance to VSS fell from 348 to 313 fF at 1400 um (355 fF at 1600 um).
 - Magic's ext2spice, without ``-d``, wrote the pair's whole CS diffusion (38 um2) onto one
   dummy on top of the fingers' shares, which doubled the diffusion on CS. Our extraction
   runs with ``-d``, which shares each node's area out among the devices on it.
@@ -318,6 +431,9 @@ Tools
 - Icarus 13 rejects ``inside`` and gave a wrong ``$isunknown`` on a concatenation. The RTL
   uses plain comparisons and the testbench an XOR reduction against ``x``.
 - xschem comments out the top ``.subckt`` unless ``top_is_subckt`` is set.
+- ngspice's ``compose NAME values`` reads a negative value as a subtraction from the one
+  before it (``values 300 -30.5 91.6`` gives two elements, 269.5 and 91.6). Build a vector
+  that can hold negative numbers element by element.
 
 Varactor bias resistors against their FM noise
 -----------------------------------------------

@@ -10,11 +10,12 @@ proc place {cell x y {orient 0}} {
     getcell $cell $orient child 0 0
 }
 
-# Via1 and m2 along a whole switch finger strip
+# Via stack from a switch finger strip up to an m3 bar
 proc strap {x y0 y1} {
     rect m1 [expr {$x - 0.13}] [expr {$y0 - 0.1}] [expr {$x + 0.13}] [expr {$y1 + 0.1}]
     rect via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
     rect m2 [expr {$x - 0.14}] [expr {$y0 - 0.05}] [expr {$x + 0.14}] [expr {$y1 + 0.05}]
+    rect via2 [expr {$x - 0.14}] $y0 [expr {$x + 0.14}] $y1
 }
 
 # Inverter at x: pfet over nfet, input from the right at y -0.8, output on the left
@@ -69,16 +70,16 @@ foreach {bit fingers cap ycap} {0 10 15.55 19.0  1 20 22.1 19.0} {
     place bank_cap$bit $xcap $ycap
 
     # SWITCH
-    # Every strip is strapped in m2 over its whole length. Odd strips go to SP and
-    # even strips to SN through a comb of m3 bars, three for each net, whose spines
-    # stand beside the bias resistors' heads.
+    # Odd strips go to SP and even strips to SN through a comb of m3 bars, three for
+    # each net, whose spines stand beside the bias resistors' heads. The strips are
+    # lifted only under their own net's bars. Full-length m2 straps doubled the
+    # coupling between SP and SN, which lowered the top of BAND 0.
     place bank_switch$bit 0 19.0
     for {set k 0} {$k <= $fingers} {incr k} {
         set x [expr {($k - $fingers / 2) * 0.48}]
-        strap $x 7.1 30.9
         for {set j [expr {1 - $k % 2}]} {$j < 6} {incr j 2} {
             set yb [expr {7.3 + 4.0 * $j}]
-            rect via2 [expr {$x - 0.14}] [expr {$yb + 0.1}] [expr {$x + 0.14}] [expr {$yb + 3.1}]
+            strap $x [expr {$yb + 0.1}] [expr {$yb + 3.1}]
         }
     }
     for {set j 0} {$j < 6} {incr j} {
@@ -162,8 +163,15 @@ foreach {bit fingers cap ycap} {0 10 15.55 19.0  1 20 22.1 19.0} {
 set yo 0
 
 # TANK BUSES, VDD SPINE
-rect m4 [expr {-$xs - 2.5}] 6.0 [expr {-$xs + 0.5}] 80.5
-rect m4 [expr {$xs - 0.5}] 6.0 [expr {$xs + 2.5}] 80.5
+# The buses are doubled in m3, because the taller units put them 24 um from their middle.
+foreach sign {-1 1} {
+    set x0 [expr {$sign * ($xs - 0.5)}]
+    set x1 [expr {$sign * ($xs + 2.5)}]
+    foreach layer {m3 m4} { rect $layer [expr {min($x0, $x1)}] 6.0 [expr {max($x0, $x1)}] 80.5 }
+    set v0 [expr {$sign * ($xs + 0.3)}]
+    set v1 [expr {$sign * ($xs + 2.4)}]
+    rect via3 [expr {min($v0, $v1)}] 6.1 [expr {max($v0, $v1)}] 80.4
+}
 rect m1 33.6 4.0 34.2 53.1
 
 # SUBSTRATE RING

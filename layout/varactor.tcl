@@ -30,33 +30,33 @@ proc tap {x0 x1 y} {
 }
 
 # DEVICES
-load var_mos -silent    ;# a fourteenth of 1400/0.26 um, short fingers contacted at both ends
+load var_mos -silent    ;# a sixteenth of 1600/0.26 um, short fingers contacted at both ends
 sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
     {w 2 l 0.26 nf 50 guard 0 viagate 100}]
-load var_couple -silent ;# 4 x 28.7 um, twice the varactor at 1.4 V
+load var_couple -silent ;# 4 x 30.7 um, twice the varactor at 1.4 V
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-    {w 28.7 l 28.7 nx 1 ny 4}]
+    {w 30.7 l 30.7 nx 1 ny 4}]
 load var_trim -silent   ;# sets the top of BAND 0
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-    {w 25.9 l 25.9}]
+    {w 21.9 l 21.9}]
 load var_bias -silent   ;# about 1.2 kohm, the kit's 1.41 um width
 sky130::sky130_fd_pr__res_high_po_1p41_draw [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] \
     [list l $bias_length guard 0]]
 
 load varactor -silent
 set rows {}
-for {set k 0} {$k < 14} {incr k} { lappend rows [expr {32.1 + 4.0 * $k}] }
+for {set k 0} {$k < 16} {incr k} { lappend rows [expr {28.1 + 4.0 * $k}] }
 set xm 15.1     ;# centre of the varactor rows
 set xg 31.85    ;# gate column and bias resistor
-set xt 15.05    ;# trim MIM
-set yt 15.65
-set xc 53.6     ;# coupling MIM column
-set yc 64.0
+set xt 13.05    ;# trim MIM
+set yt 13.65
+set xc 54.6     ;# coupling MIM column
+set yc 68.0
 set yr [expr {[lindex $rows end] + 1.8 + 3.1 + $bias_length / 2.0}]
 
 # The N half is drawn on the right and the P half is its mirror image.
 foreach side {1 -1} {
-    # Fourteen rows of 50 fingers of 2/0.26 um, each gate contacted at both ends.
+    # Sixteen rows of 50 fingers of 2/0.26 um, each gate contacted at both ends.
     # The generator's pads hold one licon of 152 ohm, so each pad gets a second one.
     foreach y $rows {
         place var_mos $xm $y
@@ -77,7 +77,7 @@ foreach side {1 -1} {
     # Sources and drains on VSS, one m2 line a row into the spine on the axis,
     # with a tap at each end of the row for latch-up
     foreach y $rows {
-        rect m2 0 [expr {$y - 1.2}] [expr {$xm + 14.8}] [expr {$y + 1.2}]
+        rect m2 0 [expr {$y - 0.95}] [expr {$xm + 14.8}] [expr {$y + 0.95}]
         tap -0.4 0.4 $y
         tap [expr {$xm + 14.3}] [expr {$xm + 14.8}] $y
         for {set k 0} {$k <= 50} {incr k} {
@@ -103,32 +103,32 @@ foreach side {1 -1} {
     foreach layer {via1 via2 via3} {
         rect $layer [expr {$gl + 0.1}] [expr {$bottom + 0.1}] [expr {$gr - 0.1}] [expr {$top - 0.1}]
     }
-    rect m4 $gl [expr {$yc - 59.6}] [expr {$xc - 14.25}] [expr {$yc + 59.6}]
+    rect m4 $gl [expr {$yc - 63.6}] [expr {$xc - 15.25}] [expr {$yc + 63.6}]
     rect m1 [expr {$xg - 0.65}] $top [expr {$xg + 0.65}] [expr {$yr - 3.4}]
 
     # Bottom plates of the column merged in m3 and tied along the column's foot to
     # the tank strap, which also takes the trim MIM's top plate
-    rect m3 [expr {$xc - 15.28}] -1.4 [expr {$xc + 15.28}] [expr {$yc + 60.0}]
-    rect via3 [expr {$xc - 15.05}] -1.2 [expr {$xc + 15.05}] 1.8
-    rect m4 3.0 -1.4 [expr {$xc + 15.28}] 2.0
-    rect m4 3.0 1.9 26.0 [expr {$yt - 12.65}]
+    rect m3 [expr {$xc - 16.28}] -1.4 [expr {$xc + 16.28}] [expr {$yc + 64.0}]
+    rect via3 [expr {$xc - 16.05}] -1.2 [expr {$xc + 16.05}] 1.8
+    rect m4 3.0 -1.4 [expr {$xc + 16.28}] 2.0
+    rect m4 3.0 1.9 22.0 [expr {$yt - 10.65}]
 
     # Trim bottom plate to VSS across the axis
-    rect m3 0 [expr {$yt - 8.0}] [expr {$xt - 12.6}] [expr {$yt + 8.0}]
+    rect m3 0 [expr {$yt - 8.0}] 2.0 [expr {$yt + 8.0}]
 }
 set side 1
 
 # AXIS SPINE AND VTUNE
-rect m2 -0.8 -1.5 0.8 127.5
+rect m2 -0.8 -1.5 0.8 135.5
 rect via2 -0.7 [expr {$yt - 7.8}] 0.7 [expr {$yt + 7.8}]
 set yv [expr {$yr + $bias_length / 2.0 + 1.0}]
 rect m1 [expr {-$xg - 0.66}] [expr {$yv - 0.6}] [expr {$xg + 0.66}] [expr {$yv + 0.6}]
 
 # GUARD RING
 # p+ tap on VSS, li and m1, tied to the spine through via1 at top and bottom
-set rx 70.75
+set rx 72.75
 set yb -2.5
-set yu 128.0
+set yu 136.0
 foreach {x0 y0 x1 y1} [list -$rx $yb $rx [expr {$yb + 0.6}] -$rx [expr {$yu - 0.6}] $rx $yu \
                            -$rx $yb [expr {-$rx + 0.6}] $yu [expr {$rx - 0.6}] $yb $rx $yu] {
     rect psd $x0 $y0 $x1 $y1

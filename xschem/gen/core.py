@@ -7,8 +7,8 @@ OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().paren
 
 P = dict(
     pair_w=96, pair_nf=24,
-    var_w=1400, var_nf=700, var_l=0.26, var_cap=28.7, var_cap_mf=4, var_res_w=1.41, var_res_l=3.5,
-    trim=25.9, trim_mf=1,
+    var_w=1600, var_nf=800, var_l=0.26, var_cap=30.7, var_cap_mf=4, var_res_w=1.41, var_res_l=3.5,
+    trim=21.9, trim_mf=1,
     lsb_cap=15.55, msb_cap=22.1, lsb_sw=240, msb_sw=480, bank_res_l=21,
     ctail_mf=6, cfilt_mf=3, rfilt_l=31,
 )
