@@ -49,16 +49,39 @@ def tail(p):
     s.text("BIAS AND GATE FILTER", 0, -560)
     s.res("RIN", 0, -400, 1, 1.9, "IREF", "NBIAS", "VSS", "about 1 kohm between the pad and the diode")
     s.mos("nfet_01v8", "MREF", 200, -400, 5, 0.5, 5, "NBIAS", "NBIAS", "VSS", "VSS",
-          "unit reference, 5 fingers of 1 um at 5 uA each")
-    s.res("RFILT", 400, -400, 0.35, p["rfilt_l"], "NBIAS", "NBF", "VSS",
+          "unit reference of the macro, 5 fingers of 1 um at 5 uA each")
+
+    # A 1 um finger carries about a third less current than a 30 um one at the same gate voltage,
+    # and the gap moves from 24% at ff to 49% at ss. The legs therefore mirror a local diode of
+    # their own finger width, fed through a PMOS mirror from a copy of the unit reference. A small
+    # amplifier holds the copy's drain at NBIAS, because a PMOS diode would put it anywhere from
+    # 0.7 to 1.4 V over the corners and the copy would follow its drain by 12% a volt.
+    s.text("REFERENCE COPY", 0, -1160)
+    s.mos("nfet_01v8", "MCOPY", 0, -1000, 5, 0.5, 5, "NC", "NBIAS", "VSS", "VSS",
+          "copy of the unit reference, 25 uA")
+    s.mos("pfet_01v8_lvt", "MPD", 200, -1000, 10, 1, 1, "NC", "NPG", "VDD", "VDD",
+          "feeds the copy; drain held at NBIAS, so it matches MPM's")
+    s.mos("pfet_01v8_lvt", "MPM", 400, -1000, 120, 1, 12, "NREF", "NPG", "VDD", "VDD",
+          "twelve fingers of MPD's, 300 uA")
+    s.mos("nfet_01v8", "MNREF", 600, -1000, 60, 0.5, 2, "NREF", "NREF", "VSS", "VSS",
+          "two 30 um fingers at the legs' 5 uA/um, one drain strip at the centre of the mirror row")
+    s.mos("nfet_01v8", "MOT", 0, -1300, 2, 0.5, 2, "NT", "NBIAS", "VSS", "VSS", "amplifier tail, two unit fingers, 10 uA")
+    s.mos("nfet_01v8_lvt", "MIA", 200, -1300, 4, 1, 1, "NA", "NC", "NT", "VSS",
+          "lvt leaves the tail 0.18 V at ss")
+    s.mos("nfet_01v8_lvt", "MIB", 400, -1300, 4, 1, 1, "NPG", "NBIAS", "NT", "VSS", "same as MIA")
+    s.mos("pfet_01v8_lvt", "MLA", 200, -1500, 4, 1, 1, "NA", "NA", "VDD", "VDD", "mirror load")
+    s.mos("pfet_01v8_lvt", "MLB", 400, -1500, 4, 1, 1, "NPG", "NA", "VDD", "VDD", "mirror load")
+    s.cap("CC", 600, -1300, 20, 20, 1, "NPG", "NC", "0.8 pF Miller cap across MPD, a 10% IREF step settles with 5% overshoot or less")
+
+    s.res("RFILT", 400, -400, 0.35, p["rfilt_l"], "NREF", "NBF", "VSS",
           "about 31 kohm, pole near 100 kHz with CFILT, the MOS caps and the leg gates")
     s.cap("CFILT", 600, -400, 30, 30, p["cfilt_mf"], "NBF", "VSS", "5.5 pF, stays charged while EN is low")
     # TD moves by tens of millivolts with each code step and reaches the filtered gate through
     # the legs' gate-drain capacitance. The node is made about six times larger, so the kick shrinks
     # in proportion.
     for index in range(4):
-        s.mos("nfet_01v8", f"MCF{index}", 600 + 200 * index, -700, 100, 12, 10, "VSS", "NBF", "VSS", "VSS",
-              "10.5 pF MOS cap in inversion, four of them hold the filtered gate against TD steps")
+        s.mos("nfet_01v8", f"MCF{index}", 600 + 200 * index, -700, 100, 12, 2, "VSS", "NBF", "VSS", "VSS",
+              "10.5 pF MOS cap in inversion in two 50 um fingers, four of them hold the filtered gate against TD steps")
     s.cap("CTAIL", 800, -400, 30, 30, p["ctail_mf"], "TD", "VSS", "11 pF, shunts the tail noise at 2f0")
     # The leg drains rise as EN turns the legs on and pull the filtered gate up through Cgd, which
     # the filter would take microseconds to recover. ENB falls at the same edge and pulls it back.
@@ -66,23 +89,24 @@ def tail(p):
           "0.17 pF, cancels the leg charge step on NBF within 5% at every corner; bottom plate on the logic net")
 
     s.text("BASE LEG", 0, -160)
-    s.mos("nfet_01v8", "MSWB", 0, 0, 120, 0.15, 30, "TD", "SWB", "XB", "VSS",
-          "switch, about 25 mV drop at ss at its 3 mA")
-    s.mos("nfet_01v8", "MTB", 0, 200, 600, 0.5, 600, "XB", "NBF", "VSS", "VSS",
-          "600 unit fingers, 3 mA, start-up loop gain at CODE 0")
+    s.mos("nfet_01v8", "MSWB", 0, 0, 120, 0.15, 4, "TD", "SWB", "XB", "VSS",
+          "switch in four 30 um fingers, about 25 mV drop at ss at its 3 mA")
+    s.mos("nfet_01v8", "MTB", 0, 200, 600, 0.5, 20, "XB", "NBF", "VSS", "VSS",
+          "120 times the reference in 20 fingers of 30 um, 3 mA, start-up loop gain at CODE 0")
 
     # Code legs steer their current to TD or to VDD, so that a code step never moves the
     # mirror's drain and kicks the filtered gate, which would take microseconds to recover.
     s.text("STEERED CODE LEGS", 400, -160)
     x = 400
-    for bit, fingers in enumerate((60, 120, 240)):
-        width = fingers // 9 * 2
-        s.mos("nfet_01v8", f"MSW{bit}", x, 0, width, 0.15, width // 2, "TD", f"SW{bit}", f"X{bit}", "VSS",
-              f"to TD, about 25 mV drop at ss at {fingers * 5 / 1000:g} mA")
-        s.mos("nfet_01v8", f"MDP{bit}", x + 200, 0, width, 0.15, width // 2, "VDD", f"DP{bit}", f"X{bit}", "VSS",
+    for bit, (switch, switch_fingers) in enumerate(((12, 1), (26, 1), (52, 2))):
+        fingers = 2 << bit
+        current = 0.3 * (1 << bit)
+        s.mos("nfet_01v8", f"MSW{bit}", x, 0, switch, 0.15, switch_fingers, "TD", f"SW{bit}", f"X{bit}", "VSS",
+              f"to TD, about 25 mV drop at ss at {current:g} mA")
+        s.mos("nfet_01v8", f"MDP{bit}", x + 200, 0, switch, 0.15, switch_fingers, "VDD", f"DP{bit}", f"X{bit}", "VSS",
               "to VDD while the bit is low, same size as the TD switch")
-        s.mos("nfet_01v8", f"MT{bit}", x, 200, fingers, 0.5, fingers, f"X{bit}", "NBF", "VSS", "VSS",
-              f"{fingers} unit fingers, {fingers * 5 / 1000:g} mA, so a step of the code moves the tank by about 7%")
+        s.mos("nfet_01v8", f"MT{bit}", x, 200, 30 * fingers, 0.5, fingers, f"X{bit}", "NBF", "VSS", "VSS",
+              f"{fingers} fingers of 30 um, {current:g} mA, so a step of the code moves the tank by about 7%")
         x += 400
 
     s.text("ENABLE AND CODE LOGIC", 0, 440)
