@@ -30,6 +30,99 @@ legs' gate-drain capacitance, to recover with the filter's 1.6 us time constant.
 31 kohm, which keeps the pole near 100 kHz and cuts the kick about sixfold. The enable kick
 after cancellation is now 1.2 mV on the gate, 0.5% of the current (tail cell at tt).
 
+Tail with few long fingers
+--------------------------
+
+signoff's extraction writes every finger as a device, and the first tail had about 1,185
+fingers of 1 um. We redrew its mirror with fingers of 30 um at the same 5 uA/um and the same
+L of 0.5 um: the base leg is 20 fingers, the code legs 2, 4 and 8, the switches single fingers
+of 12 to 30 um, and each MOS capacitor two fingers of 50 um. Three attempts failed first.
+
+- A reference of one 5 um finger in front of 30 um legs gave currents 6.8% high at tt, 12.7% at
+  ss and 1.6% at ff. The kit's model changes with finger width, and a 5 um finger falls into
+  another bin than a 30 um one.
+- The reference can't simply take the legs' finger width, because NBIAS also biases the buffer,
+  detector and comparator, whose mirrors are 1 um fingers. At the same gate voltage a 1 um finger
+  carries 24% (ff) to 49% (ss) less current per micron than a 30 um one, too wide a spread to trim.
+- So the legs now mirror a local diode of two 30 um fingers (MNREF, 300 uA), fed by a PMOS
+  mirror from a copy of the unit reference. With a plain PMOS diode on the copy, the copy's drain
+  sat at 0.70 to 1.40 V over the corners against 0.72 to 0.82 V on the reference, and the copy
+  and the PMOS mirror both follow their drain voltage by about 10% a volt. The currents came out
+  6.1% high at tt, 2.8% low at ss and 14.6% high at ff. A cascode has no room at ss, where the
+  PMOS diode leaves the copy's drain below NBIAS.
+- The fix is a five-transistor amplifier (lvt input pair, 10 uA from two unit fingers on NBIAS)
+  that drives the PMOS gates so that the copy's drain equals NBIAS. The local diode then sits
+  within 30 mV of NBIAS, and the PMOS output matches its diode's drain too. A 0.8 pF Miller MIM
+  across MPD compensates the loop, and a 10% step of IREF settles with at most 5% overshoot at
+  tt, ss and ff. The chain adds 0.34 mA of supply current.
+- One schematic run gave 25% too little current. The generator had placed MNREF and the first
+  MOS capacitor at the same point, and xschem joined their pins. They now have places of their
+  own.
+
+The table gives the current into TD (mA) and the enable kick (current 300 ns after EN against
+the settled value) from ``signoff sim signoff/mbaro_tank.toml tail --corner C`` on 2026-12-24.
+"Old" is the 1 um design, "new" the schematic of the redesign, and "drawn" its Magic extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CODE 0, old / new / drawn
+     - CODE 7, old / new / drawn
+     - Worst code error, new / drawn
+     - Kick, old / new / drawn
+   * - tt
+     - 3.030 / 3.046 / 3.047
+     - 5.130 / 5.159 / 5.161
+     - +0.57% / +0.60%
+     - 1.6% / 1.7% / 2.1%
+   * - ss
+     - 2.985 / 2.983 / 2.966
+     - 5.068 / 5.067 / 5.040
+     - -0.09% / -0.66%
+     - 0.0% / -0.1% / 0.1%
+   * - ff
+     - 3.034 / 3.065 / 3.078
+     - 5.134 / 5.188 / 5.209
+     - +1.06% / +1.47%
+     - 3.1% / 3.3% / 3.6%
+
+The core barely moves. The tuning bench at tt gives 2.150 to 2.807 GHz with 98.9 MHz of
+overlap, start-up at ss takes 12.99 ns, and the supply bench at tt gives 9.05 mA at CODE 7
+(8.69 mA before), all run on 2026-12-24.
+
+The tail bench (``benches/tail.sp``) feeds IREF from a 25 uA tester source with 10 Mohm across
+it, holds TD near 0.85 V through four res_high_po in parallel from 0.95 V, and drives EN and
+CODE through 1 kohm. The kick comes from one transient at CODE 0, the currents from an
+operating point at each code.
+
+Tail layout
+-----------
+
+``layout/tail.tcl`` draws every device with the kit's Magic generators, gate contacts on top.
+Drain and source strips run down in metal1 to metal2 tracks in the channel below their row,
+gates run up to the channel above, and nets that leave a channel climb to metal3 spines between
+the MIM column and the rows. The mirror is one row in two halves with a dummy at each end, the
+legs paired about the gap and the local diode beside the centre. The rows from the bottom are the
+logic's NMOS and PMOS, the mirror with RIN and RFILT, the switches, the reference copy and the
+MOS capacitors. Ctail, CFILT, CKICK and the Miller MIM form a column on the left, their plates
+tied to the spines in metal4.
+
+``signoff run signoff/core.toml --only drc,lvs`` gives no violation in either deck and an LVS
+match of 71 devices and 9 ports for the tail (2026-12-24). ``signoff extract signoff/core.toml
+tail`` writes 142 devices (94 nfet and 35 pfet fingers, 11 MIM units, 2 resistors) and 393
+parasitic capacitors. The cell is 270 by 225 um, most of it channels and the MIM column, so it
+is larger than the core plan allows for and can be compacted.
+
+To run a bench on the extraction we wrote a configuration of kind analog under ``build/`` with
+the corners of the drawn core, ``cells = ["tail"]``, the layout key and the tail bench, and ran
+``signoff sim`` on it at each corner. That gave the "drawn" column above.
+
+- A single 38-finger mirror row failed Magic's LU.2: the centre drain lay more than 15 um from
+  any substrate tap. Two halves of 20 fingers, each with its own guard ring, pass.
+- The generators draw at the origin of the cell being edited, wherever the box is. Each
+  distinct device is drawn once in a cell of its own and placed as an instance.
+
 A fixed flag threshold across corners
 -------------------------------------
 
@@ -105,3 +198,7 @@ Tools
 - Icarus 13 rejects ``inside`` and gave a wrong ``$isunknown`` on a concatenation. The RTL
   uses plain comparisons and the testbench an XOR reduction against ``x``.
 - xschem comments out the top ``.subckt`` unless ``top_is_subckt`` is set.
+- Magic's Tcl interpreter already defines names such as ``count``, and a script's array of the
+  same name fails with "variable isn't array". The layout scripts use other names.
+- ngspice's ``let`` puts a vector in the current plot, so a loop of ``op`` runs loses it. The
+  tail bench keeps its loop state in ``set`` variables.
