@@ -42,8 +42,8 @@ of 12 to 30 um, and each MOS capacitor two fingers of 50 um. Three attempts fail
   ss and 1.6% at ff. The kit's model changes with finger width, and a 5 um finger falls into
   another bin than a 30 um one.
 - The reference can't simply take the legs' finger width, because NBIAS also biases the buffer,
-  detector and comparator, whose mirrors are 1 um fingers. At the same gate voltage a 1 um finger
-  carries 24% (ff) to 49% (ss) less current per micron than a 30 um one, too wide a spread to trim.
+  detector and comparator, whose mirrors are 1 um fingers. At the same gate voltage a 30 um finger
+  carries 24% (ff) to 49% (ss) more current per micron than a 1 um one, too wide a spread to trim.
 - So the legs now mirror a local diode of two 30 um fingers (MNREF, 300 uA), fed by a PMOS
   mirror from a copy of the unit reference. With a plain PMOS diode on the copy, the copy's drain
   sat at 0.70 to 1.40 V over the corners against 0.72 to 0.82 V on the reference, and the copy

@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} -20 -1000 0 0 {name=l9 lab=NBIAS}
 C {devices/lab_pin.sym} 20 -970 0 1 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 20 -1000 0 1 {name=l11 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -1000 0 0 {name=MPD L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {feeds the copy; drain held at NBIAS, so it matches MPM's} 260 -1020 0 0 0.2 0.2 {}
+T {feeds the copy, drain held at NBIAS to match MPM's} 260 -1020 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 -970 0 1 {name=l12 lab=NC}
 C {devices/lab_pin.sym} 180 -1000 0 0 {name=l13 lab=NPG}
 C {devices/lab_pin.sym} 220 -1030 0 1 {name=l14 lab=VDD}
@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l72 lab=SWB}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l73 lab=XB}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l74 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MTB L=0.5 W=600 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {120 times the reference in 20 fingers of 30 um, 3 mA, start-up loop gain at CODE 0} 60 180 0 0 0.2 0.2 {}
+T {20 fingers of 30 um, ten times MNREF, 3 mA, start-up loop gain at CODE 0} 60 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l75 lab=XB}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l76 lab=NBF}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l77 lab=VSS}

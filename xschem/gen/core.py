@@ -51,16 +51,17 @@ def tail(p):
     s.mos("nfet_01v8", "MREF", 200, -400, 5, 0.5, 5, "NBIAS", "NBIAS", "VSS", "VSS",
           "unit reference of the macro, 5 fingers of 1 um at 5 uA each")
 
-    # A 1 um finger carries about a third less current than a 30 um one at the same gate voltage,
-    # and the gap moves from 24% at ff to 49% at ss. The legs therefore mirror a local diode of
-    # their own finger width, fed through a PMOS mirror from a copy of the unit reference. A small
-    # amplifier holds the copy's drain at NBIAS, because a PMOS diode would put it anywhere from
-    # 0.7 to 1.4 V over the corners and the copy would follow its drain by 12% a volt.
+    # At the same gate voltage a 30 um finger carries 24% (ff) to 49% (ss) more current per
+    # micron than a 1 um one, and NBIAS must stay a 1 um diode for the other blocks. The legs
+    # therefore mirror a local diode of their own finger width, fed through a PMOS mirror from a
+    # copy of the unit reference. A small amplifier holds the copy's drain at NBIAS, because a
+    # PMOS diode would put it anywhere from 0.7 to 1.4 V over the corners and the copy would
+    # follow its drain by 12% a volt.
     s.text("REFERENCE COPY", 0, -1160)
     s.mos("nfet_01v8", "MCOPY", 0, -1000, 5, 0.5, 5, "NC", "NBIAS", "VSS", "VSS",
           "copy of the unit reference, 25 uA")
     s.mos("pfet_01v8_lvt", "MPD", 200, -1000, 10, 1, 1, "NC", "NPG", "VDD", "VDD",
-          "feeds the copy; drain held at NBIAS, so it matches MPM's")
+          "feeds the copy, drain held at NBIAS to match MPM's")
     s.mos("pfet_01v8_lvt", "MPM", 400, -1000, 120, 1, 12, "NREF", "NPG", "VDD", "VDD",
           "twelve fingers of MPD's, 300 uA")
     s.mos("nfet_01v8", "MNREF", 600, -1000, 60, 0.5, 2, "NREF", "NREF", "VSS", "VSS",
@@ -92,7 +93,7 @@ def tail(p):
     s.mos("nfet_01v8", "MSWB", 0, 0, 120, 0.15, 4, "TD", "SWB", "XB", "VSS",
           "switch in four 30 um fingers, about 25 mV drop at ss at its 3 mA")
     s.mos("nfet_01v8", "MTB", 0, 200, 600, 0.5, 20, "XB", "NBF", "VSS", "VSS",
-          "120 times the reference in 20 fingers of 30 um, 3 mA, start-up loop gain at CODE 0")
+          "20 fingers of 30 um, ten times MNREF, 3 mA, start-up loop gain at CODE 0")
 
     # Code legs steer their current to TD or to VDD, so that a code step never moves the
     # mirror's drain and kicks the filtered gate, which would take microseconds to recover.
