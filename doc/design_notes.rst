@@ -104,15 +104,16 @@ Drain and source strips run down in metal1 to metal2 tracks in the channel below
 gates run up to the channel above, and nets that leave a channel climb to metal3 spines between
 the MIM column and the rows. The mirror is one row in two halves with a dummy at each end, the
 legs paired about the gap and the local diode beside the centre. The rows from the bottom are the
-logic's NMOS and PMOS, the mirror with RIN and RFILT, the switches, the reference copy and the
-MOS capacitors. Ctail, CFILT, CKICK and the Miller MIM form a column on the left, their plates
-tied to the spines in metal4.
+logic's NMOS and PMOS, the mirror with RIN and RFILT, the switches and the reference copy.
+The four MOS capacitors stand two by two to the right of the mirror and switch rows. Ctail,
+CFILT, CKICK and the Miller MIM form a column on the left. The capacitors reach the spines
+through metal4 lines.
 
 ``signoff run signoff/core.toml --only drc,lvs`` gives no violation in either deck and an LVS
 match of 71 devices and 9 ports for the tail (2026-12-24). ``signoff extract signoff/core.toml
 tail`` writes 142 devices (94 nfet and 35 pfet fingers, 11 MIM units, 2 resistors) and 393
-parasitic capacitors. The cell is 270 by 225 um, most of it channels and the MIM column, so it
-is larger than the core plan allows for and can be compacted.
+parasitic capacitors. The cell is 276 by 178 um (49,300 um2), about twice what the core plan
+allows for the whole core. Most of it is the MIM column, the channels and the spines.
 
 To run a bench on the extraction we wrote a configuration of kind analog under ``build/`` with
 the corners of the drawn core, ``cells = ["tail"]``, the layout key and the tail bench, and ran
@@ -122,6 +123,9 @@ the corners of the drawn core, ``cells = ["tail"]``, the layout key and the tail
   any substrate tap. Two halves of 20 fingers, each with its own guard ring, pass.
 - The generators draw at the origin of the cell being edited, wherever the box is. Each
   distinct device is drawn once in a cell of its own and placed as an instance.
+- The MOS capacitors first had a row of their own on top, 270 by 225 um in all. Moved beside the
+  rows, their via stacks to metal4 failed the 0.24 um2 minimum area of metal3 in both decks
+  until the metal3 pads grew to 0.5 um.
 
 A fixed flag threshold across corners
 -------------------------------------

@@ -97,13 +97,10 @@ for {set index 0} {$index < 6} {incr index} { lappend mpm_strips NREF VDD }
 lappend mpm_strips NREF
 lappend reference [list MPM pfet_01v8_lvt 10 1 12 [lrepeat 12 NPG] $mpm_strips]
 
-set mos_caps {}
-foreach index {0 1 2 3} { lappend mos_caps [list MCF$index nfet_01v8 50 12 2 {NBF NBF} {VSS VSS VSS}] }
-
 set rows [list \
     $logic_n $logic_p \
     [concat {{RIN res_high_po_0p69 1 1.9 IREF NBIAS}} $mirror {{RFILT res_high_po_0p35 0.35 31 NBF NREF}}] \
-    $switches $reference $mos_caps]
+    $switches $reference]
 
 set ports {TD NBIAS IREF EN CODE0 CODE1 CODE2 VDD VSS}
 
@@ -295,6 +292,48 @@ foreach key [array names track] {
         reach $net $ty
     }
     draw_rect metal2 $left [expr {$ty - 0.16}] $right [expr {$ty + 0.16}]
+}
+
+# MOS CAPACITORS
+# Two by two beside the mirror and switch rows, past the ends of their tracks. Each joins its
+# strips in metal2 and climbs to metal4 lines that run over the rows to the spines.
+proc via_stack {x y} {
+    via1_at $x $y
+    draw_square metal2 $x $y 0.2
+    draw_square via2 $x $y 0.16
+    draw_square metal3 $x $y 0.25
+    draw_square via3 $x $y 0.2
+}
+
+proc spine_line {net x y} {
+    global spine_x
+    draw_rect metal4 [expr {$spine_x($net) - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    draw_square via3 $spine_x($net) $y 0.2
+    reach $net $y
+}
+
+set column_left 0
+foreach item $placed {
+    lassign $item row x entry
+    if {$row >= 2} { set column_left [expr {max($column_left, $x + [half_width $entry] + 3.0)}] }
+}
+set pitch [finger_pitch 12 2]
+for {set index 0} {$index < 4} {incr index} {
+    set cx [expr {$column_left + 13.125 + ($index % 2) * 28.25}]
+    set cy [expr {$channel_top(2) + 25.895 + ($index / 2) * 53.8}]
+    place sky130_fd_pr__nfet_01v8 [list w 50 l 12 nf 2 topc 1 botc 0] $cx $cy
+    set strip_y [expr {$cy - 20.0}]
+    for {set strip 0} {$strip <= 2} {incr strip} {
+        via1_at [expr {$cx + ($strip - 1) * $pitch}] $strip_y
+    }
+    draw_rect metal2 [expr {$cx - $pitch - 0.16}] [expr {$strip_y - 0.16}] [expr {$cx + $pitch + 0.16}] [expr {$strip_y + 0.16}]
+    via_stack $cx $strip_y
+    spine_line VSS $cx $strip_y
+    set pad [expr {$cy + 25.005}]
+    draw_rect metal1 [expr {$cx - $pitch / 2.0 - 0.115}] $pad [expr {$cx + $pitch / 2.0 + 0.115}] [expr {$pad + 0.23}]
+    set gate_x [expr {$cx - $pitch / 2.0}]
+    via_stack $gate_x [expr {$pad + 0.115}]
+    spine_line NBF $gate_x [expr {$pad + 0.115}]
 }
 
 # MIM COLUMN
