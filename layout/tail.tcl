@@ -1,8 +1,3 @@
-# Every device comes from the kit's generator with its gate contacts on top. Drain and source
-# strips run down in metal1 to horizontal metal2 tracks in the channel below the row, gates run
-# up to tracks in the channel above, and nets that leave a channel climb to a vertical metal3
-# spine between the MIM column and the rows. MIM plates reach the spines in metal4.
-
 snap internal
 cellname rename (UNNAMED) tail
 load tail
@@ -124,8 +119,10 @@ proc half_height {entry} {
 }
 
 # PLACEMENT ALONG EACH ROW
-# Terminals go into channel lists: channel k lies below row k, so a row's gates go to the
-# lower part of channel k + 1 and its strips to the upper part of channel k.
+# Gate contacts are on top. Strips run down in metal1 to metal2 tracks in the channel below the
+# row and gates run up to the channel above, so channel k holds the strips of row k in its upper
+# part and the gates of row k - 1 in its lower part. Nets that leave a channel climb to metal3
+# spines between the MIM column and the rows.
 set spine_left 104.0
 set row_left 160.0
 set gap 1.6
@@ -155,7 +152,6 @@ for {set row 0} {$row < [llength $rows]} {incr row} {
             for {set index 1} {$index <= $fingers} {incr index} {
                 if {$index == $fingers || [lindex $gates $index] ne [lindex $gates $first]} {
                     set middle [expr {$start + ($first + $index) * $pitch / 2.0}]
-                    if {$index - $first == 1} { set middle [expr {$start + ($first + 0.5) * $pitch}] }
                     lappend lower([expr {$row + 1}]) [list [lindex $gates $first] $middle]
                     set first $index
                 }
@@ -266,7 +262,6 @@ foreach item $placed {
             set left [expr {$start + ($first + 0.5) * $pitch}]
             set right [expr {$start + ($index - 0.5) * $pitch}]
             set middle [expr {($left + $right) / 2.0}]
-            if {$index - $first == 1} { set middle $left }
             draw_rect metal1 [expr {$left - 0.115}] $pad [expr {$right + 0.115}] [expr {$pad + 0.23}]
             set ty $track(lower,[expr {$row + 1}],[lindex $gates $first])
             draw_rect metal1 [expr {$middle - 0.115}] $pad [expr {$middle + 0.115}] [expr {$ty + 0.16}]
@@ -284,7 +279,7 @@ foreach key [array names track] {
     foreach terminal [set ${part}($channel)] {
         if {[lindex $terminal 0] eq $net} { lappend xs [lindex $terminal 1] }
     }
-    set left [expr {min([tcl::mathfunc::min {*}$xs] - 0.16)}]
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
     set right [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
     if {[info exists spine_x($net)]} {
         set left [expr {$spine_x($net) - 0.3}]
@@ -389,6 +384,5 @@ foreach net $spine_nets {
 
 select top cell
 puts "tail bounding box: [box values]"
-save tail
 gds write tail.gds
 quit -noprompt
