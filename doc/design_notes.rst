@@ -117,7 +117,11 @@ allows for the whole core. Most of it is the MIM column, the channels and the sp
 
 To run a bench on the extraction we wrote a configuration of kind analog under ``build/`` with
 the corners of the drawn core, ``cells = ["tail"]``, the layout key and the tail bench, and ran
-``signoff sim`` on it at each corner. That gave the "drawn" column above.
+``signoff sim`` on it at each corner. That gave the "drawn" column above. The same configuration
+with the tuning, start-up and macro benches gives, with only the tail extracted, 2.150 to
+2.807 GHz and 98.7 MHz of overlap at tt, a start-up of 14.2 ns at ss, and at tt the flag code 4,
+-13.6 dBm and -23.7 dBc. That macro run took 1,269 s of wall time against about 800 s for the
+schematic on the same shared machine.
 
 - A single 38-finger mirror row failed Magic's LU.2: the centre drain lay more than 15 um from
   any substrate tap. Two halves of 20 fingers, each with its own guard ring, pass.
