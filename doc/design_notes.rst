@@ -111,12 +111,13 @@ through metal4 lines.
 
 ``signoff run signoff/core.toml --only drc,lvs`` gives no violation in either deck and an LVS
 match of 71 devices and 9 ports for the tail (2026-12-24). ``signoff extract signoff/core.toml
-tail`` writes 142 devices (94 nfet and 35 pfet fingers, 11 MIM units, 2 resistors) and 393
+tail`` writes 142 devices (94 nfet and 35 pfet fingers, 11 MIM units, 2 resistors) and 395
 parasitic capacitors. The cell is 276 by 178 um (49,300 um2), about twice what the core plan
 allows for the whole core. Most of it is the MIM column, the channels and the spines.
 
 To run a bench on the extraction we wrote a configuration of kind analog under ``build/`` with
-the corners of the drawn core, ``cells = ["tail"]``, the layout key and the tail bench, and ran
+the corners of the drawn core, every leaf's schematic, a layout key for the tail alone and the
+tail bench, and ran
 ``signoff sim`` on it at each corner. That gave the "drawn" column above. The same configuration
 with the tuning, start-up and macro benches gives, with only the tail extracted, 2.150 to
 2.807 GHz and 98.7 MHz of overlap at tt, a start-up of 14.2 ns at ss, and at tt the flag code 4,
