@@ -68,14 +68,22 @@ if $nfail = 0
   let overlap_01 = (freqs[2] - freqs[1]) * 1000
   let overlap_12 = (freqs[4] - freqs[3]) * 1000
   let overlap_23 = (freqs[6] - freqs[5]) * 1000
-  compose overlaps values $&overlap_01 $&overlap_12 $&overlap_23
+  * compose ... values reads a negative entry as a subtraction from the one before it, so the
+  * vectors of figures are filled element by element.
+  let overlaps = vector(3)
+  let overlaps[0] = overlap_01
+  let overlaps[1] = overlap_12
+  let overlaps[2] = overlap_23
   let overlap = vecmin(overlaps)
   echo "f_low_ghz = $&f_low"
   echo "f_high_ghz = $&f_high"
   echo "overlap_mhz = $&overlap"
   let margin_low = 2300 - 1000 * f_low
   let margin_high = 1000 * f_high - 2550
-  compose margins values $&margin_low $&margin_high $&overlap
+  let margins = vector(3)
+  let margins[0] = margin_low
+  let margins[1] = margin_high
+  let margins[2] = overlap
   let coverage = vecmin(margins)
   echo "coverage_mhz = $&coverage"
 end
