@@ -88,9 +88,9 @@ set reference {
     {MPD pfet_01v8_lvt 10 1 1 {NPG} {NC VDD}}
 }
 set mpm_strips {}
-for {set index 0} {$index < 6} {incr index} { lappend mpm_strips NREF VDD }
+for {set index 0} {$index < 7} {incr index} { lappend mpm_strips NREF VDD }
 lappend mpm_strips NREF
-lappend reference [list MPM pfet_01v8_lvt 10 1 12 [lrepeat 12 NPG] $mpm_strips]
+lappend reference [list MPM pfet_01v8_lvt 10 1 14 [lrepeat 14 NPG] $mpm_strips]
 
 set rows [list \
     $logic_n $logic_p \

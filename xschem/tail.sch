@@ -39,8 +39,8 @@ C {devices/lab_pin.sym} 220 -970 0 1 {name=l12 lab=NC}
 C {devices/lab_pin.sym} 180 -1000 0 0 {name=l13 lab=NPG}
 C {devices/lab_pin.sym} 220 -1030 0 1 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 220 -1000 0 1 {name=l15 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -1000 0 0 {name=MPM L=1 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {twelve fingers of MPD's, 300 uA} 460 -1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -1000 0 0 {name=MPM L=1 W=140 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {fourteen fingers of MPD's, 350 uA, so every leg runs 7/6 of its nominal current} 460 -1020 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 -970 0 1 {name=l16 lab=NREF}
 C {devices/lab_pin.sym} 380 -1000 0 0 {name=l17 lab=NPG}
 C {devices/lab_pin.sym} 420 -1030 0 1 {name=l18 lab=VDD}
@@ -128,20 +128,20 @@ C {devices/lab_pin.sym} 1000 -430 0 0 {name=l69 lab=NBF}
 C {devices/lab_pin.sym} 1000 -370 0 0 {name=l70 lab=ENB}
 T {BASE LEG} 0 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MSWB L=0.15 W=120 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {switch in four 30 um fingers, about 25 mV drop at ss at its 3 mA} 60 -20 0 0 0.2 0.2 {}
+T {switch in four 30 um fingers, a small drop at its 3.5 mA} 60 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l71 lab=TD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l72 lab=SWB}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l73 lab=XB}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l74 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MTB L=0.5 W=600 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {20 fingers of 30 um, ten times MNREF, 3 mA, start-up loop gain at CODE 0} 60 180 0 0 0.2 0.2 {}
+T {20 fingers of 30 um, ten times MNREF, 3.5 mA, start-up loop gain and the CODE 0 amplitude} 60 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l75 lab=XB}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l76 lab=NBF}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l77 lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l78 lab=VSS}
 T {STEERED CODE LEGS} 400 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MSW0 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {to TD, about 25 mV drop at ss at 0.3 mA} 460 -20 0 0 0.2 0.2 {}
+T {to TD, a small drop at 0.35 mA} 460 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l79 lab=TD}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l80 lab=SW0}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l81 lab=X0}
@@ -153,13 +153,13 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l84 lab=DP0}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l85 lab=X0}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l86 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MT0 L=0.5 W=60 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {2 fingers of 30 um, 0.3 mA, so a step of the code moves the tank by about 7%} 460 180 0 0 0.2 0.2 {}
+T {2 fingers of 30 um, 0.35 mA, so a step of the code moves the tank by about 7%} 460 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l87 lab=X0}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l88 lab=NBF}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l89 lab=VSS}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l90 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MSW1 L=0.15 W=26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {to TD, about 25 mV drop at ss at 0.6 mA} 860 -20 0 0 0.2 0.2 {}
+T {to TD, a small drop at 0.7 mA} 860 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l91 lab=TD}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l92 lab=SW1}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l93 lab=X1}
@@ -171,13 +171,13 @@ C {devices/lab_pin.sym} 980 0 0 0 {name=l96 lab=DP1}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l97 lab=X1}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l98 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MT1 L=0.5 W=120 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {4 fingers of 30 um, 0.6 mA, so a step of the code moves the tank by about 7%} 860 180 0 0 0.2 0.2 {}
+T {4 fingers of 30 um, 0.7 mA, so a step of the code moves the tank by about 7%} 860 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 170 0 1 {name=l99 lab=X1}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l100 lab=NBF}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l101 lab=VSS}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l102 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MSW2 L=0.15 W=52 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {to TD, about 25 mV drop at ss at 1.2 mA} 1260 -20 0 0 0.2 0.2 {}
+T {to TD, a small drop at 1.4 mA} 1260 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l103 lab=TD}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l104 lab=SW2}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l105 lab=X2}
@@ -189,7 +189,7 @@ C {devices/lab_pin.sym} 1380 0 0 0 {name=l108 lab=DP2}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l109 lab=X2}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l110 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MT2 L=0.5 W=240 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {8 fingers of 30 um, 1.2 mA, so a step of the code moves the tank by about 7%} 1260 180 0 0 0.2 0.2 {}
+T {8 fingers of 30 um, 1.4 mA, so a step of the code moves the tank by about 7%} 1260 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 170 0 1 {name=l111 lab=X2}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l112 lab=NBF}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l113 lab=VSS}

@@ -62,8 +62,8 @@ def tail(p):
           "copy of the unit reference, 25 uA")
     s.mos("pfet_01v8_lvt", "MPD", 200, -1000, 10, 1, 1, "NC", "NPG", "VDD", "VDD",
           "feeds the copy, drain held at NBIAS to match MPM's")
-    s.mos("pfet_01v8_lvt", "MPM", 400, -1000, 120, 1, 12, "NREF", "NPG", "VDD", "VDD",
-          "twelve fingers of MPD's, 300 uA")
+    s.mos("pfet_01v8_lvt", "MPM", 400, -1000, 140, 1, 14, "NREF", "NPG", "VDD", "VDD",
+          "fourteen fingers of MPD's, 350 uA, so every leg runs 7/6 of its nominal current")
     s.mos("nfet_01v8", "MNREF", 600, -1000, 60, 0.5, 2, "NREF", "NREF", "VSS", "VSS",
           "two 30 um fingers at the legs' 5 uA/um, one drain strip at the centre of the mirror row")
     s.mos("nfet_01v8", "MOT", 0, -1300, 2, 0.5, 2, "NT", "NBIAS", "VSS", "VSS", "amplifier tail, two unit fingers, 10 uA")
@@ -91,9 +91,9 @@ def tail(p):
 
     s.text("BASE LEG", 0, -160)
     s.mos("nfet_01v8", "MSWB", 0, 0, 120, 0.15, 4, "TD", "SWB", "XB", "VSS",
-          "switch in four 30 um fingers, about 25 mV drop at ss at its 3 mA")
+          "switch in four 30 um fingers, a small drop at its 3.5 mA")
     s.mos("nfet_01v8", "MTB", 0, 200, 600, 0.5, 20, "XB", "NBF", "VSS", "VSS",
-          "20 fingers of 30 um, ten times MNREF, 3 mA, start-up loop gain at CODE 0")
+          "20 fingers of 30 um, ten times MNREF, 3.5 mA, start-up loop gain and the CODE 0 amplitude")
 
     # Code legs steer their current to TD or to VDD, so that a code step never moves the
     # mirror's drain and kicks the filtered gate, which would take microseconds to recover.
@@ -101,9 +101,9 @@ def tail(p):
     x = 400
     for bit, (switch, switch_fingers) in enumerate(((12, 1), (26, 1), (52, 2))):
         fingers = 2 << bit
-        current = 0.3 * (1 << bit)
+        current = 0.35 * (1 << bit)
         s.mos("nfet_01v8", f"MSW{bit}", x, 0, switch, 0.15, switch_fingers, "TD", f"SW{bit}", f"X{bit}", "VSS",
-              f"to TD, about 25 mV drop at ss at {current:g} mA")
+              f"to TD, a small drop at {current:g} mA")
         s.mos("nfet_01v8", f"MDP{bit}", x + 200, 0, switch, 0.15, switch_fingers, "VDD", f"DP{bit}", f"X{bit}", "VSS",
               "to VDD while the bit is low, same size as the TD switch")
         s.mos("nfet_01v8", f"MT{bit}", x, 200, 30 * fingers, 0.5, fingers, f"X{bit}", "NBF", "VSS", "VSS",
