@@ -643,3 +643,54 @@ run above, on the schematic), so the filter sits 10% above 2f0 in BAND 3 and 6% 
 BAND 0. The capacitance is a small-signal one at
 two frozen states. The mean over a cycle, which the model's noise estimate will weigh, can
 differ.
+
+The core on its extraction
+--------------------------
+
+Every bench of the macro's configuration now simulates the four drawn leaves from their
+extraction. The tank wire loads lost the 2% MIM bottom-plate share that the extraction now
+holds (151 to 20 fF on each tank node), and the estimated series resistance of each capacitor
+branch went in at its leaf's tank port, with 0.1 ohm of tank bus: 0.35 ohm at the varactor,
+0.45 ohm at the band bank and 1.8 ohm at the pair (the upper values of the Core layout
+estimates).
+
+With both, the tank lost about a sixth of its amplitude. At ss, CODE 0 and BAND 3 sat at
+0.39 V, under the detector's 0.4 V, and the buffer at ss, 1.62 V, 125 C gave -13.6 dBm
+(``signoff sim design/runs.toml buffer --corner C``, 2026-12-24). The top of the range had
+room, with CODE 7 and BAND 0 at 0.79 V at tt. The tail's PMOS copy therefore feeds 350 uA
+instead of 300 uA to the legs' diode, so every leg runs a sixth above its first value (CODE 0
+3.54 mA and CODE 7 5.99 mA at tt, ``signoff sim signoff/mbaro_tank.toml tail --corner tt``).
+
+.. list-table:: Drawn core with the raised tail, 2026-12-24
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - Value
+   * - CODE 0, BAND 3 amplitude and output power
+     - buffer, ss
+     - 0.458 V, -9.4 dBm
+   * - Same, and HD2 at CODE 7, BAND 0
+     - buffer, ss_lv_hot (ss, 1.62 V, 125 C)
+     - 0.452 V, -12.4 dBm, -24.8 dBc
+   * - Highest band edge, overlap
+     - tuning, ss of design/runs.toml
+     - 2.587 GHz, 154 MHz (before the tail change)
+   * - Lowest band edge, band margin
+     - tuning, ff of design/runs.toml
+     - 2.158 GHz, 78 MHz
+   * - CODE 7, BAND 0 amplitude at 0.2 V
+     - tuning, ff
+     - 1.02 V
+   * - Supply current at CODE 7
+     - supply, tt
+     - 12.06 mA
+   * - Start-up t90
+     - startup, ss
+     - 12.1 ns
+   * - Pushing
+     - pushing, ss
+     - 10.3 MHz/V
+
+The supply current now leaves less than 1 mA against its 13 mA limit. The buffer's tail
+(about 5.4 mA) is the largest share after the oscillator's own.
