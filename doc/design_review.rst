@@ -27,16 +27,19 @@ Review of the plan
      - Comparator input-range sweep at ss 1.62 V -40 C and ff 1.98 V 125 C, made as hand DC
        sweeps: the DTH span of 0.57 to 0.97 V (ss) and 0.70 to 1.10 V (ff) is covered with
        under 2 mV of systematic offset. The macro bench's function row is met at ss (sim).
+       The second cut's comparator decides a 5 mV input from 0.4 to 1.2 V of common mode at tt,
+       at ss with 1.62 V and -40 or 125 C, and at ff with 1.98 V and 125 C (hand DC sweeps,
+       2026-12-24).
    * - R2
      - Detector followers with their bodies on VSS give a transfer of 0.27 to 0.36 against 0.45
        and err by 11 to 17% over temperature.
      - blocks detector, flag_offset
-     - Followers and replicas with their bodies on their own sources (isolated p-wells),
-       replicas at 5.5 times the follower's current density, transfer constant 0.5.
-     - detector row at tt, ss and ff (sim): worst 7.1, 6.7 and 7.2%. The plan's 3% is out of
-       reach with this sink current (design notes). The crossings ss -40 C 1.2 V and ff 125 C
-       0.4 V are inside those runs. Planted fault ``detector_replica_body`` puts a replica's
-       body back on VSS.
+     - Followers and replicas with their bodies on their own sources (isolated p-wells), followers
+       in weak inversion with their drains on their own tank nodes, replicas at about six times
+       the followers' average current density, transfer constant 0.5.
+     - detector row at tt, ss and ff (sim, 2026-12-24): worst 4.76, 4.66 and 4.75%, and 4.67,
+       4.73 and 4.10% at ss 1.98 V -40 C, ff 1.62 V 125 C and ss 1.62 V 125 C (design notes).
+       Planted fault ``detector_replica_body`` puts a replica's body back on VSS.
    * - R3
      - A fully switched buffer pair at CODE 7 moves its common source by about 0.24 V at 2f0,
        and single-ended HD2 is about -16 dBc.
@@ -160,6 +163,7 @@ Second review of the plan
      - The flag threshold error is never measured at ss and ff.
      - likely misses flag_offset
      - The flag bench was run without mismatch at ss and ff at 0.4 and 1.2 V thresholds.
-     - Hand runs with ``signoff sim ... flag --samples 0 --at threshold=T``: ss 1.2% and 6.6%,
-       ff 5.7% and 8.0%. The tt mismatch run (30 samples at 0.4 V): worst 9.99%, which leaves
-       no margin.
+     - Hand runs with ``signoff sim ... flag --samples 0 --at threshold=T`` on the second cut
+       (2026-12-24): ss 2.2% and 3.3%, ff 2.0% and 4.4% at 0.4 and 1.2 V. The tt mismatch runs
+       (30 samples): worst 3.48% at 0.4 V and 4.47% at 1.2 V, against 9.99% at 0.4 V in the
+       first cut.

@@ -38,8 +38,8 @@ row says otherwise. The model, layout and flow rows are not built yet and stand 
 | Smallest overlap of adjacent bands | at least 0 MHz | 99 | 103 | 71 | tuning |
 | Start-up, enable to 90% of the amplitude | at most 250 ns, ss | | 13.0 | | startup |
 | Pushing at 0.8 V tune, 1.62 to 1.98 V | at most 50 MHz/V | 8.2 | 10.6 | 6.4 | pushing |
-| Detector against the peak amplitude, 0.4 to 1.2 V | at most 10% | 7.1 | 6.7 | 7.2 | detector |
-| Flag threshold error, 30 mismatch samples at 0.4 V | at most 10%, tt | 9.99 | | | flag |
+| Detector against the peak amplitude, 0.4 to 1.2 V, run on 2026-12-24 | at most 10% | 4.76 | 4.66 | 4.75 | detector |
+| Flag threshold error, 30 mismatch samples at 0.4 V, run on 2026-12-24 | at most 10%, tt | 3.48 | | | flag |
 | Whole macro finds and shifts out the flag code | 1 | 1 | 1 | 1 | macro |
 | Output power into 50 ohm, CODE 0, BAND 3 | at least -15 dBm | -13.6 | -14.2 | -13.2 | macro |
 | Second harmonic, CODE 7, BAND 0 | at most -20 dBc | -23.9 | -24.2 | -23.1 | macro |
@@ -48,8 +48,10 @@ row says otherwise. The model, layout and flow rows are not built yet and stand 
 | Phase noise at 1 MHz, model | at most -108 dBc/Hz | not built | | | model |
 | Model frequency against the extracted core | at most 1% | not built | | | model |
 
-The flag figure comes from `signoff sim signoff/mbaro_tank.toml flag --samples 30` (worst of 30
-samples, mean 3.1%), and `bash .ci/run` on 2026-12-24 gave the same. It leaves no margin. The macro bench also prints the tank amplitude: 0.44 V at
+The flag figure comes from `signoff sim signoff/mbaro_tank.toml flag --corner tt --samples 30`
+(worst of 30 samples, mean 1.5%). With `--at threshold=1.2` the worst is 4.47% (mean 3.9%). The
+detector holds 4.8% or less at the crossings of supply and temperature too, and the design notes
+give the runs. The macro bench also prints the tank amplitude: 0.44 V at
 CODE 0, BAND 3 and 1.23 V at CODE 7, BAND 0 at tt, 0.38 V and 1.11 V at ss, 0.49 V and 1.36 V at
 ff. The tester in that bench sets VREF halfway between the detector outputs of CODE 3 and CODE 4,
 so the flag code is 4 at every corner.
