@@ -266,7 +266,8 @@ The whole macro still finds and shifts out flag code 4 at tt, ss and ff
 (``signoff sim signoff/mbaro_tank.toml macro --corner tt``, then ``--corner ss,ff``,
 2026-12-24). Output power at CODE 0, BAND 3 is -13.65, -14.21 and -13.20 dBm, and HD2 at
 CODE 7, BAND 0 is -23.75, -24.12 and -22.95 dBc, against -23.9, -24.2 and -23.1 dBc in the
-first cut. The supply bench reads 8.68 mA at CODE 7 and tt (``signoff sim
+first cut. With the follower drains moved back to VDD in a scratch copy, HD2 at ff was
+-22.97 dBc, so the drains on the tank do not cause the 0.15 dB. The supply bench reads 8.68 mA at CODE 7 and tt (``signoff sim
 signoff/mbaro_tank.toml supply --corner tt``).
 
 Flag bench with FLAG high at the start
