@@ -8,9 +8,11 @@ xdetector TANKP TANKN VB VREF DET DREF DTH NBIAS VDD VSS detector
 xcomparator DET DTH FLAG NBIAS VDD VSS comparator
 
 * ESTIMATED WIRE LOADS
-* Tank taps to the buffer and detector, 15 fF of routing each side.
-cwire_tap_p TANKP VSS 15f
-cwire_tap_n TANKN VSS 15f
+* Tank taps to the buffer and detector: 15 fF of routing each side, and 2% of the MIMs whose
+* bottom plates sit on the tank, the detector's 3.2 pF coupling MIM and the buffer's 0.23 pF
+* series MIM, which stay schematic.
+cwire_tap_p TANKP VSS 84f
+cwire_tap_n TANKN VSS 84f
 cwire_nbias NBIAS VSS 30f
 cwire_det DET VSS 8f
 cwire_dth DTH VSS 8f
