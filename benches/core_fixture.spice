@@ -46,5 +46,8 @@ rvb vb_src vb 1k
 vref vref_src 0 1.35
 rvref vref_src vref 1k
 xdetector tankp tankn vb vref det dref dth nbias vdd 0 detector
+* Tap routing and the bottom plates of the schematic blocks' tank MIMs, as in the macro
+cwire_tap_p tankp 0 84f
+cwire_tap_n tankn 0 84f
 xcomparator det dth flag nbias vdd 0 comparator
 cflag flag 0 10f
