@@ -70,11 +70,17 @@ sim: netlist rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/ runs whole, and each one's verdict counts.
+# Every configuration in signoff/ runs whole, side by side, and each one's verdict counts.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: netlist layout extract rtl pytest
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/test
+	@for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  cat build/test/$$name.log; [ "$$(cat build/test/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -167,3 +167,95 @@ Second review of the plan
        (2026-12-24): ss 2.2% and 3.3%, ff 2.0% and 4.4% at 0.4 and 1.2 V. The tt mismatch runs
        (30 samples): worst 3.48% at 0.4 V and 4.47% at 1.2 V, against 9.99% at 0.4 V in the
        first cut.
+
+Review of the first cut and of the plan for the layout and the model
+----------------------------------------------------------------------
+
+Runs named "sim" are ``signoff sim CONFIG BENCH --corner C`` made on 2026-12-24, on the drawn
+core unless they say otherwise. The design notes give each run in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 26 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R11
+     - Flag threshold error at tt, 0.4 V, 30 samples: worst 9.99%, no margin.
+     - blocks flag_offset
+     - The contributors were found one device at a time (DET sink, DTH replica and its sink,
+       followers, comparator pair and mirror) and resized: long sinks, larger followers and
+       replicas, a larger comparator pair and mirror. Sigma of the trip fell from 11.7 to 4.8 mV.
+     - flag row with 30 samples (sim, schematic detector): worst 3.48%, mean 1.49% at 0.4 V, and
+       worst 4.47% at 1.2 V. The flag row in CI.
+   * - R12
+     - Output power at ss, CODE 0, BAND 3 at -14.2 dBm, and lower still with the drawn core and
+       at ss, 1.62 V, 125 C.
+     - blocks output_power
+     - Band bank switches six times wider, buffer tail 740 to 1300 units and a smaller shunt in its
+       gate divider, a low-loss varactor, and the tail a sixth higher once the drawn core's
+       estimated series resistance went in.
+     - Buffer bench of design/runs.toml at every corner and crossing (crossings table): -12.4 dBm
+       at ss, 1.62 V, 125 C. The output_power row in CI.
+   * - R13
+     - A FLAG that starts high is printed but judged by nothing.
+     - weakens flag_offset
+     - The flag bench stops with an error and prints no threshold figure when FLAG is high before
+       the ramp, so the run is void.
+     - ``flag --samples 2 --at ramp_start=1.5`` (sim): both samples stopped and the row was not
+       measured.
+   * - R14
+     - Filter coil sized for 0.14 pF on CS; the drawn pair moves that capacitance.
+     - weakens the technique
+     - CS capacitance of the extracted pair measured (230 fF), coil retuned from 7.85 to 4.79 nH
+       for 4.8 GHz at Q 8.
+     - filter bench of design/runs.toml at tt (sim): 4.80 GHz. The band-centre 2f0 runs from
+       4.35 to 5.13 GHz over the four bands.
+   * - R15
+     - signoff's extraction writes every finger, about 1,500 devices for the core.
+     - blocks CI
+     - Tail redrawn with 30 um fingers (142 devices in signoff's extraction); pair, varactor and
+       band bank signed off on the project's own extraction with fingers folded (3, 14 and 18
+       devices).
+     - Macro bench at tt on the drawn core (sim): 1,265 s of CPU against about 820 s on the
+       schematic. CI wall time in the landing's note.
+   * - R16
+     - Varactor bias resistors' FM noise at the peak tuning gain, about -117 dBc/Hz.
+     - likely misses phase_noise margin and the stretch
+     - Gain swept over VTUNE in each band and the resistors' noise read in .noise; the resistors
+       now have half the squares (1.08 kohm), for -119.3 dBc/Hz at the first cut's peak gain.
+       Spreading the C-V transition is not done.
+     - kv and varnoise benches of design/runs.toml at tt (sim), design notes. The FM term in the
+       model's report is not built yet.
+   * - R17
+     - model_frequency compared at the table's own points cannot fail.
+     - check cannot fail
+     - Not built yet: the model is later work.
+     - model_frequency row and the model fault, with the model.
+   * - R18
+     - Tank C with no amplitude axis; df/dI of the model is zero.
+     - likely misses phase_noise
+     - Not built yet.
+     - phase_noise row, with the model.
+   * - R19
+     - Model bench and its fault as about 48 oscillating runs a corner.
+     - likely misses the 30 minute aim
+     - Not built yet.
+     - CPU time of the model bench, with the model.
+   * - R20
+     - Capacitor branches of the tank are lossless in simulation.
+     - likely misses output_power in silicon
+     - Series resistance of each branch estimated from the drawn geometry and put at each leaf's
+       tank port in spice/core.spice (varactor 0.35, band bank 0.45, pair 1.8 ohm a side with the
+       bus). The varactor was redrawn with short fingers to bring its branch from about 1.9 to
+       under 0.5 ohm.
+     - Every bench of the macro's configuration runs with the estimates in; buffer at ss, 1.62 V,
+       125 C: -12.4 dBm.
+   * - R21
+     - Eight frozen phases move F by 3 to 4 dB.
+     - weakens phase_noise_typical and filter_benefit
+     - Not built yet.
+     - Model bench output, with the model.
