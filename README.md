@@ -58,15 +58,19 @@ so the flag code is 4 at every corner.
 
 ## Using it
 
-Required tools: ngspice 45, xschem, Icarus Verilog, Python 3 with NumPy and pytest, the SKY130
-PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose
+Required tools: ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with NumPy,
+pytest and the klayout module, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's
+sign-off command. Only a `signoff run` whose
 last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in
 `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make sim` | Netlists the leaves, builds the sequencer and runs the whole macro at tt, printing its figures |
-| `make test` | Builds everything from source, runs the pytest tests and `signoff run signoff/mbaro_tank.toml` whole |
+| `make layout`, `make extract` | Draws the pair, tail, varactor and band bank in Magic, and extracts the pair, varactor and band bank with their fingers folded |
+| `make test` | Builds everything from source, runs the pytest tests and `signoff run` whole on every configuration in `signoff/` |
+| `make crossings` | Runs the tuning, start-up, detector, flag and buffer benches at the crossings of `design/runs.toml` and writes `doc/crossings.md` (outside CI) |
+| `make kv` | Sweeps the tuning gain over VTUNE in each band at tt (outside CI) |
 | `bash .ci/run` | Installs what the checks use, then runs `make test` |
 
 ## Ports
@@ -77,7 +81,7 @@ last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failur
 | TANKP, TANKN, CS, TD | analog | | nodes of the lumped coils |
 | VTUNE | in | 0.2 to 1.4 V | varactor tuning, referred to VSS |
 | BAND[1:0] | in | logic | band bank code, 0 is the highest band |
-| CODE[2:0] | in | logic | tail current code from the sequencer, 3.0 mA plus 0.3 mA a step |
+| CODE[2:0] | in | logic | tail current code from the sequencer, 3.5 mA plus 0.35 mA a step |
 | EN | in | logic | oscillator and buffer enable |
 | IREF | in | 25 uA into the macro | bias of every mirror |
 | VB, VREF | in | about 1.0 V, VB + threshold / 2 | detector bias and flag reference from the tester |
@@ -98,9 +102,11 @@ carries a found bit and CODE[2:0], MSB first, one bit a clock, and DONE rises in
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics, typed out by the scripts in `xschem/gen/` |
-| `spice/` | hand-written levels above the leaves: coils, core, macro |
+| `layout/` | Magic Tcl scripts of the four drawn core leaves and their extraction |
+| `spice/` | hand-written levels above the leaves: coils, core (with estimated series resistance and wire loads), macro |
 | `rtl/`, `tb/` | sequencer, its self-checking testbench and the tester used by the macro testbench |
 | `benches/` | ngspice testbenches, one for each figure group of the specification |
 | `scripts/` | measurement code for what the decks can't do alone, tested in `tests/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes, design review and attempt records |
+| `signoff/` | sign-off configurations (the macro, kind models, and the drawn core, kind analog), the locked limits and the pending list |
+| `design/` | configuration of the runs made outside CI: crossings, tuning gain, gate noise, CS capacitance, varactor C-V, buffer |
+| `doc/` | design notes, design review, crossings table and layout pictures |
