@@ -881,3 +881,21 @@ instead of 300 uA to the legs' diode, so every leg runs a sixth above its first 
 
 The supply current now leaves less than 1 mA against its 13 mA limit. The buffer's tail
 (about 5.4 mA) is the largest share after the oscillator's own.
+
+Crossings
+---------
+
+``make crossings`` runs the tuning, start-up, detector, flag and buffer benches at the five
+crossings of design/runs.toml and writes the table in doc/crossings.md. The first run on the
+drawn core (2026-12-24) found the top band edge under 2.55 GHz at three of them: 2.549 GHz at
+ss, 1.98 V, -40 C, 2.490 GHz at ss, 1.62 V, 125 C and 2.474 GHz at ff, 1.98 V, 125 C with high
+MIM and resistors. Hot varactors sit deeper in inversion at 0.2 V, the high-MIM corner adds
+13% to every MIM, and the drawn core had added the extracted wiring and Magic's MIM overlap
+term on top, so the top of BAND 0 had fallen by about 4.5%.
+
+The varactor's fixed trim MIM went from 0.96 to 0.54 pF a side (21.9 to 16.4 um). The top
+band edge is now 2.64 GHz or more at every crossing and 2.734 GHz at ss, and the lowest edge
+at ff is 2.223 GHz, inside the 2.266 GHz target (``signoff sim signoff/mbaro_tank.toml tuning
+--corner C`` and ``make crossings-tuning``, 2026-12-24). The table holds the rest. Pushing is
+not run at the crossings, because its bench sweeps its own supply at each corner's process
+and temperature.
