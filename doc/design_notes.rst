@@ -879,6 +879,11 @@ instead of 300 uA to the legs' diode, so every leg runs a sixth above its first 
      - pushing, ss
      - 10.3 MHz/V
 
+The macro bench took 1,265 s of CPU at tt with every leaf drawn (``signoff sim
+signoff/mbaro_tank.toml macro --corner tt``, before the tail change), against about 820 s on
+the schematic, so its run limit is 50 minutes. The leaves give 3 (pair), 14 (varactor) and 18
+(band bank) devices in the folded extraction and 142 (tail) in signoff's own.
+
 The supply current now leaves less than 1 mA against its 13 mA limit. The buffer's tail
 (about 5.4 mA) is the largest share after the oscillator's own.
 
