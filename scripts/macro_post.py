@@ -38,6 +38,15 @@ def rf_figures(path, sense):
     return f0, amplitude, worst
 
 
+def rf_report(power_path, harmonic_path):
+    """Figure lines of the two RF windows: power at CODE 0, BAND 3 and harmonic at CODE 7, BAND 0."""
+    f_power, amp_power, pout = rf_figures(power_path, "power")
+    f_harmonic, amp_harmonic, hd2 = rf_figures(harmonic_path, "harmonic")
+    return [f"f_code0_band3_ghz = {f_power / 1e9:.6g}", f"amp_code0_band3_v = {amp_power:.6g}",
+            f"f_code7_band0_ghz = {f_harmonic / 1e9:.6g}", f"amp_code7_band0_v = {amp_harmonic:.6g}",
+            f"pout_dbm = {pout:.6g}", f"hd2_dbc = {hd2:.6g}"]
+
+
 # SEARCH RECORD
 
 def levels(record, names, threshold):
@@ -89,8 +98,7 @@ def main(argv=None):
     try:
         if not arguments.vdd > 0:
             raise MeasureError("the supply voltage is unknown (give --vdd or SIGNOFF_VDD)")
-        f_power, amp_power, pout = rf_figures(folder / "macro_power.txt", "power")
-        f_harmonic, amp_harmonic, hd2 = rf_figures(folder / "macro_harmonic.txt", "harmonic")
+        rf_lines = rf_report(folder / "macro_power.txt", folder / "macro_harmonic.txt")
         record = read_search(folder / "macro_search.txt")
         code_ok, flag_code, result = verdict(levels(record, OBSERVED, 0.5))
         steps = code_steps(record, arguments.vdd)
@@ -98,12 +106,7 @@ def main(argv=None):
         print(f"macro_post.py: {error}", file=sys.stderr)
         return 1
 
-    print(f"f_code0_band3_ghz = {f_power / 1e9:.6g}")
-    print(f"amp_code0_band3_v = {amp_power:.6g}")
-    print(f"f_code7_band0_ghz = {f_harmonic / 1e9:.6g}")
-    print(f"amp_code7_band0_v = {amp_harmonic:.6g}")
-    print(f"pout_dbm = {pout:.6g}")
-    print(f"hd2_dbc = {hd2:.6g}")
+    print("\n".join(rf_lines))
     print(f"flag_code = {flag_code}")
     print(f"shifted_code = {result}")
     for number, (code, difference) in enumerate(steps, start=1):
