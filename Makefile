@@ -35,7 +35,8 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
 
 # The varactor's bias resistor length is read from its schematic netlist.
-build/layout/varactor.gds: build/xschem/varactor.spice
+build/layout/varactor.gds: build/xschem/varactor.spice layout/ring.tcl
+build/layout/bandbank.gds: layout/ring.tcl
 
 # The pair, varactor and band bank are signed off on this extraction, with their
 # parallel fingers folded, so that the benches above them stay fast.

@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] ring.tcl]
+
 proc rect {layer x0 y0 x1 y1} {
     global yo
     box values ${x0}um [expr {$y0 + $yo}]um ${x1}um [expr {$y1 + $yo}]um
@@ -178,19 +180,7 @@ rect m1 33.6 4.0 34.2 53.1
 set rx 35.2
 set yb -16.2
 set yu 83.0
-foreach {x0 y0 x1 y1} [list -$rx $yb $rx [expr {$yb + 0.6}] -$rx [expr {$yu - 0.6}] $rx $yu \
-                           -$rx $yb [expr {-$rx + 0.6}] $yu [expr {$rx - 0.6}] $yb $rx $yu] {
-    rect psd $x0 $y0 $x1 $y1
-    rect locali $x0 $y0 $x1 $y1
-    rect m1 $x0 $y0 $x1 $y1
-}
-foreach {x0 y0 x1 y1} [list [expr {-$rx + 0.3}] [expr {$yb + 0.3}] [expr {$rx - 0.3}] [expr {$yb + 0.3}] \
-                           [expr {-$rx + 0.3}] [expr {$yu - 0.3}] [expr {$rx - 0.3}] [expr {$yu - 0.3}] \
-                           [expr {-$rx + 0.3}] [expr {$yb + 0.9}] [expr {-$rx + 0.3}] [expr {$yu - 0.9}] \
-                           [expr {$rx - 0.3}] [expr {$yb + 0.9}] [expr {$rx - 0.3}] [expr {$yu - 0.9}]] {
-    rect psc [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
-    rect mcon [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
-}
+substrate_ring $rx $yb $yu
 
 # PORTS
 foreach {net layer x y} [list TANKP metal4 [expr {-$xs - 0.5}] 15.0 TANKN metal4 [expr {$xs + 0.5}] 15.0 \

@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] ring.tcl]
+
 # The bias resistor's length comes from the schematic netlist, so that a new value
 # in xschem/gen/core.py reaches the layout.
 set netlist [open ../xschem/varactor.spice]
@@ -129,19 +131,7 @@ rect m1 [expr {-$xg - 0.66}] [expr {$yv - 0.6}] [expr {$xg + 0.66}] [expr {$yv +
 set rx 72.75
 set yb -2.5
 set yu 136.0
-foreach {x0 y0 x1 y1} [list -$rx $yb $rx [expr {$yb + 0.6}] -$rx [expr {$yu - 0.6}] $rx $yu \
-                           -$rx $yb [expr {-$rx + 0.6}] $yu [expr {$rx - 0.6}] $yb $rx $yu] {
-    rect psd $x0 $y0 $x1 $y1
-    rect locali $x0 $y0 $x1 $y1
-    rect m1 $x0 $y0 $x1 $y1
-}
-foreach {x0 y0 x1 y1} [list [expr {-$rx + 0.3}] [expr {$yb + 0.3}] [expr {$rx - 0.3}] [expr {$yb + 0.3}] \
-                           [expr {-$rx + 0.3}] [expr {$yu - 0.3}] [expr {$rx - 0.3}] [expr {$yu - 0.3}] \
-                           [expr {-$rx + 0.3}] [expr {$yb + 0.9}] [expr {-$rx + 0.3}] [expr {$yu - 0.9}] \
-                           [expr {$rx - 0.3}] [expr {$yb + 0.9}] [expr {$rx - 0.3}] [expr {$yu - 0.9}]] {
-    rect psc [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
-    rect mcon [expr {$x0 - 0.085}] [expr {$y0 - 0.085}] [expr {$x1 + 0.085}] [expr {$y1 + 0.085}]
-}
+substrate_ring $rx $yb $yu
 rect m2 -0.8 $yb 0.8 [expr {$yb + 0.6}]
 rect via1 -0.8 $yb 0.8 [expr {$yb + 0.6}]
 rect m2 -0.8 [expr {$yu - 0.6}] 0.8 $yu
