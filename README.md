@@ -26,35 +26,44 @@ out digitally, without an RF probe.
 
 ## Results
 
-Schematic netlists with estimated wire loads, on ngspice 45 with the PDK's models. Each figure
-comes from `signoff sim signoff/mbaro_tank.toml BENCH --corner C`, run on 2026-12-24 with the
-long-finger tail, except the detector, flag and sequencer rows, whose benches hold no tail
-(2026-12-23). The model, layout and flow rows are not built yet and stand in `signoff/pending`.
+The pair, tail, varactor and band bank are simulated from their extracted layouts, with the
+estimated series resistance of the tank's capacitor branches and the routing between the
+leaves. The buffer, detector and comparator are schematics with estimated wire loads. Every
+figure below comes from `bash .ci/run` in a clean clone on 2026-12-24 (commit 972f554), that
+is `signoff run` on both configurations, on ngspice 45 with the PDK's models. The model and
+flow rows are not built yet and stand in `signoff/pending`.
 
-| Row | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| Lowest frequency of the bands | at most 2.30 GHz | 2.150 | 2.059 | 2.251 | tuning |
-| Highest frequency of the bands | at least 2.55 GHz | 2.807 | 2.740 | 2.864 | tuning |
-| Smallest overlap of adjacent bands | at least 0 MHz | 99 | 103 | 71 | tuning |
-| Start-up, enable to 90% of the amplitude | at most 250 ns, ss | | 13.0 | | startup |
-| Pushing at 0.8 V tune, 1.62 to 1.98 V | at most 50 MHz/V | 8.2 | 10.6 | 6.4 | pushing |
-| Detector against the peak amplitude, 0.4 to 1.2 V, run on 2026-12-24 | at most 10% | 4.76 | 4.66 | 4.75 | detector |
-| Flag threshold error, 30 mismatch samples at 0.4 V, run on 2026-12-24 | at most 10%, tt | 3.48 | | | flag |
-| Whole macro finds and shifts out the flag code | 1 | 1 | 1 | 1 | macro |
-| Output power into 50 ohm, CODE 0, BAND 3 | at least -15 dBm | -13.6 | -14.2 | -13.1 | macro |
-| Second harmonic, CODE 7, BAND 0 | at most -20 dBc | -23.8 | -24.2 | -23.0 | macro |
-| Supply current at CODE 7 | at most 13 mA, tt | 9.05 | | | supply |
-| Failed checks of the sequencer testbench | 0 | 0 | | | sequencer |
-| Phase noise at 1 MHz, model | at most -108 dBc/Hz | not built | | | model |
-| Model frequency against the extracted core | at most 1% | not built | | | model |
+| Row | Limit | tt | ss | ff | Netlist | Bench |
+|---|---|---|---|---|---|---|
+| Lowest frequency of the bands | at most 2.30 GHz | 2.148 | 2.079 | 2.223 | extracted core | tuning |
+| Highest frequency of the bands | at least 2.55 GHz | 2.745 | 2.734 | 2.743 | extracted core | tuning |
+| Smallest overlap of adjacent bands | at least 0 MHz | 162 | 172 | 130 | extracted core | tuning |
+| Coverage of 2.30 to 2.55 GHz, drawn core configuration | at least 0 MHz | met | met | met | extracted core | tuning |
+| Start-up, enable to 90% of the amplitude | at most 250 ns, ss | | 11.3 | | extracted core | startup |
+| Pushing at 0.8 V tune, 1.62 to 1.98 V | at most 50 MHz/V | 4.6 | 6.1 | 5.9 | extracted core | pushing |
+| Detector against the peak amplitude, 0.4 to 1.2 V | at most 10% | 4.76 | 4.66 | 4.75 | schematic | detector |
+| Flag threshold error, 30 mismatch samples at 0.4 V | at most 10%, tt | 3.48 | | | schematic | flag |
+| Whole macro finds and shifts out the flag code | 1 | 1 | 1 | 1 | extracted core | macro |
+| Output power into 50 ohm, CODE 0, BAND 3 | at least -15 dBm | -8.3 | -9.3 | -8.0 | extracted core | macro |
+| Second harmonic, CODE 7, BAND 0 | at most -20 dBc | -27.6 | -27.4 | -26.5 | extracted core | macro |
+| Supply current at CODE 7 | at most 13 mA, tt | 12.06 | | | extracted core | supply |
+| Failed checks of the sequencer testbench | 0 | 0 | | | logic | sequencer |
+| Phase noise at 1 MHz, model | at most -108 dBc/Hz | not built | | | model | model |
+| Model frequency against the extracted core | at most 1% | not built | | | model | model |
 
-The flag figure comes from `signoff sim signoff/mbaro_tank.toml flag --corner tt --samples 30`
-(worst of 30 samples, mean 1.5%). With `--at threshold=1.2` the worst is 4.47% (mean 3.9%). The
-detector holds 4.8% or less at the crossings of supply and temperature too, and the design notes
-give the runs. The macro bench also prints the tank amplitude: 0.44 V at
-CODE 0, BAND 3 and 1.23 V at CODE 7, BAND 0 at tt, 0.38 V and 1.11 V at ss, 0.49 V and 1.36 V at
-ff. The tester in that bench sets VREF halfway between the detector outputs of CODE 3 and CODE 4,
-so the flag code is 4 at every corner.
+The drawn core's configuration (signoff/core.toml) ends in SIGNOFF PASS: zero DRC errors in
+both decks, LVS matched for all four leaves, and the tuning coverage met at every corner. The
+macro's configuration ends in SIGNOFF OPEN, with only the model, flow and logic rows that are
+not built yet failing. The mean of the 30 flag samples is 1.5%. The macro bench also prints the
+tank amplitude: 0.54 V at CODE 0, BAND 3 and 1.09 V at CODE 7, BAND 0 at tt, 0.48 V and 0.98 V
+at ss, 0.60 V and 1.20 V at ff. The tester in that bench sets VREF halfway between the
+detector outputs of CODE 3 and CODE 4, so the flag code is 4 at every corner.
+
+Outside CI, `make crossings` runs the short benches at five crossings of supply, temperature
+and passives, and every row holds there with the design's margins (doc/crossings.md). The
+design notes record each run with its command.
+
+![Drawn varactor](doc/layout_varactor.png)
 
 ## Using it
 
