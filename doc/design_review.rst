@@ -221,7 +221,7 @@ core unless they say otherwise. The design notes give each run in full.
        band bank signed off on the project's own extraction with fingers folded (3, 14 and 18
        devices).
      - Macro bench at tt on the drawn core (sim): 1,265 s of CPU against about 820 s on the
-       schematic. The whole CI run took 2,068 s on 8 cores (2026-12-24), past the 30 minute aim,
+       schematic. The whole CI run took 2,068 and 2,206 s on 8 cores (two runs, 2026-12-24), past the 30 minute aim,
        and the macro bench is its longest chain.
    * - R16
      - Varactor bias resistors' FM noise at the peak tuning gain, about -117 dBc/Hz.
