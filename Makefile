@@ -34,7 +34,8 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
 
-# The varactor's bias resistor length is read from its schematic netlist.
+# The varactor reads its bias resistor length from its schematic netlist, and it and the
+# band bank draw their substrate ring from layout/ring.tcl.
 build/layout/varactor.gds: build/xschem/varactor.spice layout/ring.tcl
 build/layout/bandbank.gds: layout/ring.tcl
 
