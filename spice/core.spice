@@ -1,5 +1,11 @@
 .subckt core TANKP TANKN CS TD VTUNE BAND0 BAND1 CODE0 CODE1 CODE2 EN IREF NBIAS VDD VSS
 xcoil TANKP TANKN VDD tankcoil
+xactive TANKP TANKN CS TD VTUNE BAND0 BAND1 CODE0 CODE1 CODE2 EN IREF NBIAS VDD VSS core_active
+.ends core
+
+* CORE WITHOUT ITS TANK COIL
+* The model bench drives this from sources on the tank nodes, so that the coil enters the model only.
+.subckt core_active TANKP TANKN CS TD VTUNE BAND0 BAND1 CODE0 CODE1 CODE2 EN IREF NBIAS VDD VSS
 xpair TANKP_PAIR TANKN_PAIR CS VSS pair
 xfilter CS TD filtercoil
 xtail TD NBIAS IREF EN CODE0 CODE1 CODE2 VDD VSS tail
@@ -25,4 +31,4 @@ cwire_tankp TANKP VSS 20f
 cwire_tankn TANKN VSS 20f
 cwire_cs CS VSS 15f
 cwire_td TD VSS 20f
-.ends core
+.ends core_active
