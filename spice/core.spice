@@ -4,7 +4,6 @@ xactive TANKP TANKN CS TD VTUNE BAND0 BAND1 CODE0 CODE1 CODE2 EN IREF NBIAS VDD 
 .ends core
 
 * CORE WITHOUT ITS TANK COIL
-* The model bench drives this from sources on the tank nodes, so that the coil enters the model only.
 .subckt core_active TANKP TANKN CS TD VTUNE BAND0 BAND1 CODE0 CODE1 CODE2 EN IREF NBIAS VDD VSS
 xpair TANKP_PAIR TANKN_PAIR CS VSS pair
 xfilter CS TD filtercoil
