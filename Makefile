@@ -39,9 +39,9 @@ build/layout/%.gds: layout/%.tcl
 build/layout/varactor.gds: build/xschem/varactor.spice layout/ring.tcl
 build/layout/bandbank.gds: layout/ring.tcl
 
-# The pair, varactor and band bank are signed off on this extraction, with their
-# parallel fingers folded, so that the benches above them stay fast.
-FOLDED := pair varactor bandbank
+# All four leaves are signed off on this extraction, with their parallel fingers
+# folded, so that the benches above them stay fast.
+FOLDED := pair varactor bandbank tail
 extract: $(FOLDED:%=build/layout/%.ext.spice)
 .SECONDARY: $(FOLDED:%=build/layout/%.flat.spice)
 
