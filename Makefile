@@ -54,13 +54,17 @@ build/layout/%.ext.spice: build/layout/%.flat.spice build/xschem/%.spice scripts
 	$(PYTHON) scripts/fold_fingers.py $< $@ --cell $* --schematic build/xschem/$*.spice
 
 # SEQUENCER
-rtl: build/rtl/mbaro_seq.vvp build/rtl/mbaro_seq_tb.vvp build/rtl/macro_tester.vvp
+rtl: build/rtl/mbaro_seq.vvp build/rtl/mbaro_seq_tb.vvp build/rtl/mbaro_seq_reset_tb.vvp build/rtl/macro_tester.vvp
 
 build/rtl/mbaro_seq.vvp: rtl/mbaro_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
 build/rtl/mbaro_seq_tb.vvp: rtl/mbaro_seq.sv tb/mbaro_seq_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+build/rtl/mbaro_seq_reset_tb.vvp: rtl/mbaro_seq.sv tb/mbaro_seq_reset_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
@@ -87,9 +91,14 @@ test: netlist layout extract rtl pytest
 clean:
 	rm -rf build
 
-# SEQUENCER BENCH (prints failures = N)
-sequencer-bench: build/rtl/mbaro_seq_tb.vvp
-	@vvp -n $< | tee build/rtl/mbaro_seq_tb.log | grep -E '^(FAIL|checks|failures) '
+# SEQUENCER BENCH (prints failures = N and unknown_outputs = N)
+# Both testbenches run even when the first fails, and a crash or a missing line in either fails the bench.
+sequencer-bench: build/rtl/mbaro_seq_tb.vvp build/rtl/mbaro_seq_reset_tb.vvp
+	@set -o pipefail; status=0; \
+	  vvp -n build/rtl/mbaro_seq_tb.vvp | tee build/rtl/mbaro_seq_tb.log | grep -E '^(FAIL|checks|failures) ' || status=1; \
+	  vvp -n build/rtl/mbaro_seq_reset_tb.vvp | tee build/rtl/mbaro_seq_reset_tb.log \
+	    | grep -E '^(UNKNOWN|FATAL|resets:|unknown_outputs) ' || status=1; \
+	  exit $$status
 
 build/rtl/macro_tester.vvp: rtl/mbaro_seq.sv tb/macro_tester.sv
 	@mkdir -p build/rtl
