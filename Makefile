@@ -10,7 +10,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist layout extract rtl sim test pytest signoff clean sequencer-bench crossings kv
+.PHONY: all netlist layout extract rtl sim test pytest signoff clean sequencer-bench flow crossings kv
 
 all: netlist layout extract rtl
 
@@ -99,6 +99,11 @@ sequencer-bench: build/rtl/mbaro_seq_tb.vvp build/rtl/mbaro_seq_reset_tb.vvp
 	  vvp -n build/rtl/mbaro_seq_reset_tb.vvp | tee build/rtl/mbaro_seq_reset_tb.log \
 	    | grep -E '^(UNKNOWN|FATAL|resets:|unknown_outputs) ' || status=1; \
 	  exit $$status
+
+# SEQUENCER PLACE AND ROUTE (prints setup_slack_ns, hold_slack_ns and violations)
+# The stock flow runs from scratch in build/flow, then the routed design is timed at each corner.
+flow:
+	$(PYTHON) flow/run.py
 
 build/rtl/macro_tester.vvp: rtl/mbaro_seq.sv tb/macro_tester.sv
 	@mkdir -p build/rtl
