@@ -904,3 +904,41 @@ at ff is 2.223 GHz, inside the 2.266 GHz target (``signoff sim signoff/mbaro_tan
 --corner C`` and ``make crossings-tuning``, 2026-12-24). The table holds the rest. Pushing is
 not run at the crossings, because its bench sweeps its own supply at each corner's process
 and temperature.
+
+Sequencer reset test and place and route
+----------------------------------------
+
+Resets are checked in Icarus by tb/mbaro_seq_reset_tb.sv, which ``make sequencer-bench`` runs
+beside the self-checking testbench. A power-on reset starts with every register unknown, and
+51 more resets follow at random clock phases from a fixed seed, some of them in a search and
+some in a shift-out. Any X or Z on CODE, SDO or DONE from the first rising edge onward counts in
+unknown_outputs. On scratch copies with SDO or DONE left out of the reset branch the test
+reported 37 unknowns, so it catches that slip. Leaving out the search code, the dwell count
+or the shift register gave none, which is right, because each is loaded before it reaches an
+output. ``$isunknown`` on a concatenation returns 1 in Icarus even when every bit is known, so
+the test uses a reduction XOR compared with ``1'bx`` instead.
+
+The sequencer goes through the stock OpenROAD flow on sky130hd with ``make flow``
+(flow/run.py). The flow repairs the ss 100 C 1.60 V and ff -40 C 1.95 V corners together,
+because the standard cells have no Liberty at 125 C. The routed design is then timed at each
+corner on its own, with the flow's extracted parasitics (nominal RC rules at both corners) and
+a 5% derate on cells and nets. The inputs are asynchronous to the tester, so they are timed as
+if launched by clk 0 to 20 ns after its edge, and hold buffers sit at the inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Setup slack (ns)
+     - 55.874
+     - 58.522
+   * - Hold slack (ns)
+     - 1.061
+     - 0.203
+
+Routing, antenna, KLayout DRC and electrical violations are 0 (``signoff sim
+signoff/mbaro_tank.toml flow --corner tt``, 2026-12-24, 98 s of wall time). The design has 20
+registers, 82 combinational cells and 23 hold buffers at 42% utilisation of an 80 by 80 um
+die. Only the platform's KLayout deck was run on it, not Magic's DRC or an LVS.
