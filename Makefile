@@ -54,7 +54,8 @@ build/layout/%.ext.spice: build/layout/%.flat.spice build/xschem/%.spice scripts
 	$(PYTHON) scripts/fold_fingers.py $< $@ --cell $* --schematic build/xschem/$*.spice
 
 # SEQUENCER
-rtl: build/rtl/mbaro_seq.vvp build/rtl/mbaro_seq_tb.vvp build/rtl/mbaro_seq_reset_tb.vvp build/rtl/macro_tester.vvp
+rtl: build/rtl/mbaro_seq.vvp build/rtl/mbaro_seq_tb.vvp build/rtl/mbaro_seq_reset_tb.vvp build/rtl/macro_tester.vvp \
+     build/rtl/search_tester.vvp
 
 build/rtl/mbaro_seq.vvp: rtl/mbaro_seq.sv
 	@mkdir -p build/rtl
@@ -106,6 +107,10 @@ flow:
 	$(PYTHON) flow/run.py
 
 build/rtl/macro_tester.vvp: rtl/mbaro_seq.sv tb/macro_tester.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+build/rtl/search_tester.vvp: rtl/mbaro_seq.sv tb/search_tester.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 

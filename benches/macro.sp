@@ -81,18 +81,18 @@ robs_found found 0 1meg
 robs_early early 0 1meg
 robs_fin fin 0 1meg
 
-.save v(vref) v(vb) v(tankp) v(tankn) v(loadp) v(loadn) v(det) v(dref) v(flag) v(code2) v(code1) v(code0)
+.save v(vref) v(vb) v(tankp) v(tankn) v(cs) v(xdut.xactive.xcore.xvaractor.vgp) v(xdut.xactive.xcore.xvaractor.vgn) v(loadp) v(loadn) v(det) v(dref) v(flag) v(code2) v(code1) v(code0)
 + v(sdo) v(done) v(fc2) v(fc1) v(fc0) v(fseen) v(r2) v(r1) v(r0) v(found) v(early) v(fin)
 
 .control
-tran 1n 5.5u 0 6p
+tran 1n 4.45u 0 6p
 
 * RF windows: output power at CODE 0 BAND 3, second harmonic at CODE 7 BAND 0
 let index = vector(length(time))
-meas tran ipa find index at=150n
-meas tran ipb find index at=250n
-meas tran iha find index at=400n
-meas tran ihb find index at=500n
+meas tran ipa find index at=60n
+meas tran ipb find index at=159n
+meas tran iha find index at=260n
+meas tran ihb find index at=359n
 let power_first = floor(ipa)
 let power_last = floor(ipb)
 let harmonic_first = floor(iha)
@@ -112,13 +112,24 @@ let tank = tran1.v(tankp)[tran1.harmonic_first,tran1.harmonic_last] - tran1.v(ta
 setscale t
 wrdata macro_harmonic.txt loadp loadn tank
 
+* Device stress at CODE 7, BAND 0: tank nodes, common source and varactor gates
+setplot new
+let t = tran1.time[tran1.harmonic_first,tran1.harmonic_last]
+let tankp = tran1.v(tankp)[tran1.harmonic_first,tran1.harmonic_last]
+let tankn = tran1.v(tankn)[tran1.harmonic_first,tran1.harmonic_last]
+let cs = tran1.v(cs)[tran1.harmonic_first,tran1.harmonic_last]
+let vgp = tran1.v(xdut.xactive.xcore.xvaractor.vgp)[tran1.harmonic_first,tran1.harmonic_last]
+let vgn = tran1.v(xdut.xactive.xcore.xvaractor.vgn)[tran1.harmonic_first,tran1.harmonic_last]
+setscale t
+wrdata macro_stress.txt tankp tankn cs vgp vgn
+
 * Slow record of the search, 1 ns a point
 setplot tran1
 linearize v(det) v(dref) v(flag) v(code2) v(code1) v(code0) v(sdo) v(done) v(fc2) v(fc1) v(fc0) v(fseen) v(r2) v(r1) v(r0) v(found) v(early) v(fin)
 wrdata macro_search.txt v(det) v(dref) v(flag) v(code2) v(code1) v(code0) v(sdo) v(done) v(fc2) v(fc1) v(fc0) v(fseen) v(r2) v(r1) v(r0) v(found) v(early) v(fin)
 setplot tran1
 let threshold = v(vref) - v(vb)
-meas tran threshold_v find threshold at=5.49u
+meas tran threshold_v find threshold at=4.44u
 .endc
 
 .end

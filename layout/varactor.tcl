@@ -145,6 +145,13 @@ foreach {net layer x y} [list TANKP metal4 [expr {-$xc}] -1.3 TANKN metal4 $xc -
     port make
 }
 
+# INNER NETS
+# The gate columns are labelled, so that the benches can probe the varactor gates.
+foreach {net x} [list VGN $xg VGP [expr {-$xg}]] {
+    box values ${x}um 40.0um ${x}um 40.0um
+    label $net c metal2
+}
+
 select top cell
 gds write varactor.gds
 quit -noprompt

@@ -47,6 +47,27 @@ def rf_report(power_path, harmonic_path):
             f"pout_dbm = {pout:.6g}", f"hd2_dbc = {hd2:.6g}"]
 
 
+# DEVICE STRESS
+
+STRESS_COLUMNS = ["tankp", "tankn", "cs", "vgp", "vgn"]
+
+
+def stress_report(path):
+    """Peak voltages across the pair and varactor devices in one window (tankp, tankn, cs, vgp, vgn)."""
+    data = measure.read_wrdata(path)
+    if data.shape[1] != 2 * len(STRESS_COLUMNS):
+        raise MeasureError(f"{path}: {data.shape[1] // 2} vectors, expected {len(STRESS_COLUMNS)}")
+    tankp, tankn, cs, vgp, vgn = (measure.column(data, number)[1] for number in range(1, 6))
+
+    # Each pair device has its drain on one tank node and its gate on the other, over CS.
+    vds = max((tankp - cs).max(), (tankn - cs).max())
+    vgd = np.abs(tankp - tankn).max()
+    # The varactor's source, drain and body sit on VSS.
+    vg = max(np.abs(vgp).max(), np.abs(vgn).max())
+    return [f"pair_vds_max_v = {vds:.6g}", f"pair_vgs_max_v = {vds:.6g}", f"pair_vgd_max_v = {vgd:.6g}",
+            f"varactor_vg_max_v = {vg:.6g}"]
+
+
 # SEARCH RECORD
 
 def levels(record, names, threshold):
@@ -91,7 +112,7 @@ def code_steps(record, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of the macro testbench from its ngspice records.")
-    parser.add_argument("folder", help="the run folder that holds macro_power.txt, macro_harmonic.txt, macro_search.txt")
+    parser.add_argument("folder", help="the run folder that holds macro_power.txt, macro_harmonic.txt, macro_stress.txt, macro_search.txt")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder)
@@ -99,6 +120,7 @@ def main(argv=None):
         if not arguments.vdd > 0:
             raise MeasureError("the supply voltage is unknown (give --vdd or SIGNOFF_VDD)")
         rf_lines = rf_report(folder / "macro_power.txt", folder / "macro_harmonic.txt")
+        stress_lines = stress_report(folder / "macro_stress.txt")
         record = read_search(folder / "macro_search.txt")
         code_ok, flag_code, result = verdict(levels(record, OBSERVED, 0.5))
         steps = code_steps(record, arguments.vdd)
@@ -107,6 +129,7 @@ def main(argv=None):
         return 1
 
     print("\n".join(rf_lines))
+    print("\n".join(stress_lines))
     print(f"flag_code = {flag_code}")
     print(f"shifted_code = {result}")
     for number, (code, difference) in enumerate(steps, start=1):

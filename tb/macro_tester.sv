@@ -3,7 +3,9 @@
 
 module macro_tester #(
     parameter int SEARCH_BAND = 3,
-    parameter int HOLD_NS = 300,  // static hold at each code, read at the same delay as the sequencer's sample
+    parameter int POWER_NS = 140,  // enable to the band change; the deck records 60 to 160 ns, after start-up
+    parameter int HARMONIC_NS = 200,  // band change to the search; the deck records its last 100 ns
+    parameter int HOLD_NS = 150,  // static hold at each code; DET settles within 100 ns of a code step
     parameter int STEP_NS = 60,  // settling of one step of the threshold search
     parameter int LOW_CODE = 3,  // the threshold is set between the detector outputs of these two codes
     parameter int MAX_CLOCKS = 60  // search clocks before the tester gives up
@@ -69,12 +71,12 @@ module macro_tester #(
     #20 en = 1;
 
     // SECOND HARMONIC AT CODE 7, BAND 0
-    #230;
+    #(POWER_NS);
     band = 2'd0;
     start_code = 3'd7;
 
     // THRESHOLD BETWEEN THE DETECTOR OUTPUTS OF TWO CODES
-    #250;
+    #(HARMONIC_NS);
     band = 2'(SEARCH_BAND);
     start_code = 3'(LOW_CODE);
     #(HOLD_NS);

@@ -165,9 +165,37 @@ def test_macro_cli_fails_on_a_missing_record(tmp_path, capsys):
     assert "code_ok" not in capsys.readouterr().out
 
 
+def stress_file(path, swap=False):
+    # Tank at 1.8 V +/- 0.6 V, CS flat at 0.4 V, gates swinging 0.5 and 0.7 V about 0.8 V
+    t = np.arange(0, 4e-9, 2e-12)
+    wave = np.cos(2 * np.pi * F0 * t)
+    tankp, tankn = 1.8 + 0.6 * wave, 1.8 - 0.6 * wave
+    vgp, vgn = 0.8 + 0.5 * wave, 0.8 - 0.7 * wave
+    if swap:
+        tankp, tankn, vgp, vgn = tankn, tankp, vgn, vgp
+    write_wrdata(path, t, tankp, tankn, np.full_like(t, 0.4), vgp, vgn)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_stress_takes_the_worse_device(tmp_path, swap):
+    stress_file(tmp_path / "stress.txt", swap)
+    figures = dict(line.split(" = ") for line in macro_post.stress_report(tmp_path / "stress.txt"))
+    assert float(figures["pair_vds_max_v"]) == pytest.approx(2.0, abs=1e-3)
+    assert float(figures["pair_vgd_max_v"]) == pytest.approx(1.2, abs=1e-3)
+    assert float(figures["varactor_vg_max_v"]) == pytest.approx(1.5, abs=1e-3)
+
+
+def test_stress_refuses_a_record_without_the_gates(tmp_path):
+    t = np.arange(0, 1e-9, 1e-12)
+    write_wrdata(tmp_path / "stress.txt", t, t, t, t)
+    with pytest.raises(MeasureError):
+        macro_post.stress_report(tmp_path / "stress.txt")
+
+
 def test_macro_cli_fails_on_a_short_search_record(tmp_path):
     power_file(tmp_path / "macro_power.txt", (-10.0, -30.0), (-10.0, -30.0))
     power_file(tmp_path / "macro_harmonic.txt", (-10.0, -30.0), (-10.0, -30.0))
+    stress_file(tmp_path / "macro_stress.txt")
     t = np.arange(0, 10e-9, 1e-9)
     write_wrdata(tmp_path / "macro_search.txt", t, t, t)
     assert macro_post.main([str(tmp_path), "--vdd", "1.8"]) == 1
