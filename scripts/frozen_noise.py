@@ -473,7 +473,7 @@ def noise_factors(angles, phases, rp_ohm, temp_k, step=1):
     chosen = slice(None, None, step)
     half = angles[chosen]
     factors = {}
-    for key in ("f0", "source_2f0", "coil"):
+    for key in ("f0", "source_2f0", "source_f0", "coil"):
         full_angles, densities = full_cycle(half, [phase[key] for phase in phases[chosen]])
         factors[key] = leeson.noise_factor(full_angles, densities, rp_ohm, temp_k)
     return factors
@@ -532,6 +532,7 @@ def evaluate(run, point, tank, temp_c):
         "f_pair": factors["f0"],
         "f_tail": factors["source_2f0"],
         "f_total": factors["f0"] + factors["source_2f0"],
+        "f_tail_at_f0": factors["source_f0"],  # for comparison only, not in the total
         "f_by_phases": convergence,
         "rp_coil_ohm": four_kt / phases[0]["coil"],
         "pn_pair_dbc": leeson.dbc(pair_ratio),

@@ -167,6 +167,7 @@ def test_evaluate_on_a_quiet_tank():
     result = frozen_noise.evaluate(synthetic_run(250.0, 300.15), point, tank, 27.0)
     assert result["f_pair"] == pytest.approx(1.0)
     assert result["f_tail"] == pytest.approx(0.1)
+    assert result["f_tail_at_f0"] == pytest.approx(0.0)
     assert result["f_by_phases"] == pytest.approx({8: 1.1, 16: 1.1, 32: 1.1})
     assert result["rp_coil_ohm"] == pytest.approx(250.0)
     expected = leeson.dbc(leeson.leeson_ratio(1.0, 2e-3, 2.4e9, 10.0, 1e6, 300.15))
