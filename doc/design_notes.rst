@@ -881,8 +881,9 @@ instead of 300 uA to the legs' diode, so every leg runs a sixth above its first 
 
 The macro bench took 1,265 s of CPU at tt with every leaf drawn (``signoff sim
 signoff/mbaro_tank.toml macro --corner tt``, before the tail change), against about 820 s on
-the schematic, so its run limit is 50 minutes. The leaves give 3 (pair), 14 (varactor) and 18
-(band bank) devices in the folded extraction and 142 (tail) in signoff's own.
+the schematic, so its run limit was set to 50 minutes. The leaves gave 3 (pair), 14
+(varactor) and 18 (band bank) devices in the folded extraction and 142 (tail) in signoff's
+own.
 
 The supply current now leaves less than 1 mA against its 13 mA limit. The buffer's tail
 (about 5.4 mA) is the largest share after the oscillator's own.
@@ -942,3 +943,25 @@ Routing, antenna, KLayout DRC and electrical violations are 0 (``signoff sim
 signoff/mbaro_tank.toml flow --corner tt``, 2026-12-24, 98 s of wall time). The design has 20
 registers, 82 combinational cells and 23 hold buffers at 42% utilisation of an 80 by 80 um
 die. Only the platform's KLayout deck was run on it, not Magic's DRC or an LVS.
+
+Macro bench run time
+--------------------
+
+Two CI runs on the drawn core took 2,068 and 2,206 s of wall time on 8 cores, past the 30
+minute aim. The macro bench was the longest chain, at about 21 CPU minutes a corner, and the
+plan allows about 15. Two changes brought it under that, each timed with ``signoff sim
+signoff/mbaro_tank.toml macro --corner tt`` on 2026-12-24 while other runs shared the machine:
+
+- The tail is now simulated from the project's own folded extraction like the other leaves.
+  It gives 76 devices against the 142 of signoff's extraction, and LVS still matches. The
+  bench took 1,023 s of CPU, and every figure agreed with the CI run to within 0.03 dB.
+- The tester's schedule is shorter. The tank envelope settles within 20 ns of the enable at
+  ss and DET within 100 ns of a code step (both read from the CI run's records), so the power
+  window is 60 to 160 ns, the harmonic window is 260 to 360 ns, and each static hold is
+  150 ns instead of 300 ns. The run ends at 4.45 us instead of 5.5 us. The bench then took
+  851 s of CPU, with the flag code 4 found, -8.31 dBm and -27.6 dBc.
+
+The varactor's gate columns now carry the labels VGP and VGN, so that the benches can probe
+the gates of the extracted varactor. Before this, the gate noise bench (``signoff sim
+design/runs.toml varnoise --corner tt``) read an unnamed node and printed 0 for the drawn
+varactor, and it now gives 4.23 nV/rtHz, the noise of 1,078 ohm (2026-12-24).
