@@ -10,7 +10,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist layout extract rtl sim test pytest signoff clean sequencer-bench flow crossings kv
+.PHONY: all netlist layout extract rtl sim test pytest signoff clean sequencer-bench flow crossings kv datasheet
 
 all: netlist layout extract rtl
 
@@ -128,3 +128,13 @@ crossings-%: netlist
 
 kv: netlist
 	signoff sim design/runs.toml kv --corner tt
+
+# DATASHEET, OUTSIDE CI
+# Needs matplotlib. Reads the records of a finished signoff run of both configurations and writes
+# doc/datasheet.md with its plots, for example: make datasheet COMMIT=abc1234 DATE=2026-12-24
+RUN ?= build/signoff
+OUT ?= doc
+
+datasheet:
+	@test -n "$(COMMIT)" && test -n "$(DATE)" || { echo "make datasheet needs the CI run's COMMIT=... and DATE=..."; exit 1; }
+	$(PYTHON) scripts/datasheet.py $(RUN) --commit $(COMMIT) --date $(DATE) --out $(OUT)
