@@ -10,9 +10,9 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist layout extract rtl sim test pytest signoff clean sequencer-bench crossings kv
+.PHONY: all netlist layout extract rtl model sim test pytest signoff clean sequencer-bench crossings kv
 
-all: netlist layout extract rtl
+all: netlist layout extract rtl model
 
 # LEAF NETLISTS
 # xschem exits 1 with no netlist where HOME has no .xschem folder, and drops
@@ -64,6 +64,13 @@ build/rtl/mbaro_seq_tb.vvp: rtl/mbaro_seq.sv tb/mbaro_seq_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
+# VERILOG-A MODEL
+model: build/model/mbaro_vco.osdi
+
+build/model/mbaro_vco.osdi: model/mbaro_vco.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
 # WHOLE MACRO AT TT
 sim: netlist rtl
 	signoff sim signoff/mbaro_tank.toml macro --corner tt
@@ -75,7 +82,7 @@ pytest:
 # Every configuration in signoff/ runs whole, side by side, and each one's verdict counts.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlist layout extract rtl pytest
+test: netlist layout extract rtl model pytest
 	@mkdir -p build/test
 	@for config in $(CONFIGS); do name=$$(basename $$config .toml); \
 	  ( signoff run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status ) & \
