@@ -1,5 +1,3 @@
-// Behavioural model of the MBARO-tank oscillator, detector and flag.
-
 `include "constants.vams"
 `include "disciplines.vams"
 
