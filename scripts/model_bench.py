@@ -6,11 +6,15 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, column, envelope, frequency, read_wrdata  # noqa: E402
+import frozen_noise  # noqa: E402
+import leeson  # noqa: E402
+import model_noise  # noqa: E402
 
 # TABLE AXES
 VTUNE_FIRST = 0.2
@@ -287,7 +291,7 @@ def table_points():
     return points
 
 
-def table_deck(head, vdd, coil, points):
+def table_deck(head, vdd, coil, points, prefix="point"):
     lines = [head, macro_sources(vdd),
              "xdut vdd 0 vtune band0 band1 code0 code1 code2 en iref vb vref outp outn det dref flag",
              "+ tankp tankn cs td mbaro_active",
@@ -321,7 +325,7 @@ def table_deck(head, vdd, coil, points):
             f"alter @vn[sin] = [ {vdd} {-half:.6g} $f_drive ]",
             f"tran {STEP:g} $t_stop $t_start {STEP:g}",
             f"echo drive_hz_{number} = $f_drive",
-            f"wrdata point_{number}.txt v(tankp) v(tankn) i(vp) i(vn) v(td) v(det) v(dref)",
+            f"wrdata {prefix}_{number}.txt v(tankp) v(tankn) i(vp) i(vn) v(td) v(det) v(dref)",
             "destroy all",
             ""]
     lines += [".endc", ".end", ""]
@@ -524,12 +528,12 @@ def run_ngspice(directory, name, deck):
 
 # ANALYSIS OF THE RUNS
 
-def analyse_table(directory, points, log, coil):
+def analyse_table(directory, points, log, coil, prefix="point"):
     drives = read_log_figures(log, [f"drive_hz_{number}" for number in range(len(points))])
     for number, point in enumerate(points):
-        data = read_wrdata(os.path.join(directory, f"point_{number}.txt"))
+        data = read_wrdata(os.path.join(directory, f"{prefix}_{number}.txt"))
         if data.shape[1] != 14:
-            raise BenchError(f"point_{number}.txt: {data.shape[1]} columns, expected 14")
+            raise BenchError(f"{prefix}_{number}.txt: {data.shape[1]} columns, expected 14")
         t, tankp = column(data, 1)
         tankn = column(data, 2)[1]
         current = (column(data, 4)[1] - column(data, 3)[1]) / 2
@@ -543,6 +547,12 @@ def analyse_table(directory, points, log, coil):
         point["td_v"] = float(np.mean(column(data, 5)[1][window]))
         point["det_minus_dref_v"] = float(np.mean(column(data, 6)[1][window] - column(data, 7)[1][window]))
         point["pair_dc_a"] = float(-np.mean(column(data, 3)[1][window] + column(data, 4)[1][window]))
+        point["g_coil"] = coil_conductance(coil, point["f0_hz"])
+
+
+def coil_conductance(coil, f):
+    """Parallel conductance of the coil's series resistance at f."""
+    return coil["r_diff"] / (coil["r_diff"] ** 2 + (2 * math.pi * f * coil["l_diff"]) ** 2)
 
 
 def analyse_oscillation(directory, prefix, count):
@@ -622,7 +632,6 @@ def main():
             code = point["code"]
             point["g_pair_model"] = pair_conductance(point["amplitude"], i_tail[code], gm[code])
             point["g"] = point["g_meas"] - point["g_pair_model"]
-            point["g_coil"] = coil["r_diff"] / (coil["r_diff"] ** 2 + (2 * math.pi * point["f0_hz"] * coil["l_diff"]) ** 2)
 
         # detector transfer, quadratic through the measured points
         a_low, a_high = AMPLITUDES["lo"][0], AMPLITUDES["hi"][0]
@@ -660,6 +669,56 @@ def main():
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         speed = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / (speed_stop * 1e6)
 
+        # PHASE NOISE
+        # Driven runs give each judged point's amplitude, f0, Rp and QL at its code and at the
+        # next code, for df/dI; Kv comes from the table's slope at that amplitude.
+        axes = (VTUNE_FIRST, VTUNE_STEP, a_low, a_high)
+        judged = model_noise.judged_points(points, axes, interpolate_row)
+        drives = model_noise.drive_points(judged)
+        half = len(drives) // 2
+        pn_head = head.replace("driven admittance of the macro without its coil",
+                               "driven admittance at the phase-noise points")
+        sessions = [("pna", drives[:half]), ("pnb", drives[half:])]
+        jobs = [start_ngspice(directory, prefix, table_deck(pn_head, vdd, coil, runs, prefix))
+                for prefix, runs in sessions]
+        for (prefix, runs), job in zip(sessions, jobs):
+            analyse_table(directory, runs, finish_ngspice(directory, job), coil, prefix)
+
+        noise_jobs = []
+        for number, point in enumerate(judged):
+            code, neighbour = point["code"], model_noise.NEIGHBOUR[point["code"]]
+            own = [run for run in drives if run["judged"] == number and run["code"] == code]
+            other = [run for run in drives if run["judged"] == number and run["code"] == neighbour]
+            state = model_noise.operating_point(own, coil, i_tail[code], gm[code], pair_conductance, resonance)
+            next_state = model_noise.operating_point(other, coil, i_tail[neighbour], gm[neighbour],
+                                                     pair_conductance, resonance)
+            state["dfdi_hz_per_a"] = model_noise.current_gain(state["f0_hz"], next_state["f0_hz"],
+                                                              i_tail[code], i_tail[neighbour])
+            state["kv_hz_per_v"] = model_noise.tuning_gain(points, point["band"], state["amplitude_v"],
+                                                           point["vtune"], state["f0_hz"], axes, interpolate_row)
+            point.update(state)
+            noise_jobs.append(point)
+
+        def noise_run(point, variant="filtered"):
+            estimate = frozen_noise.estimate(
+                frozen_noise.Point(point["band"], point["code"], point["vtune"], point["amplitude_v"],
+                                   point["f0_hz"], variant),
+                frozen_noise.Tank(point["rp_ohm"], point["ql"], point["kv_hz_per_v"], point["dfdi_hz_per_a"]),
+                header, netlist, os.path.join(directory, "noise"), vdd_v=vdd)
+            return dict(estimate, point=point)
+
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            noise = list(pool.map(noise_run, noise_jobs))
+        worst_noise = leeson.worst(noise)
+
+        # The filter shorted at the worst point and at both ends of the band plan
+        compared = [worst_noise["point"]] + [point for point in judged if point["vtune"] == 0.8 and not point["steepest"]
+                                             and (point["band"], point["code"]) in ((0, 7), (3, 0))]
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            shorted = list(pool.map(lambda point: noise_run(point, "shorted"), compared))
+        filtered = {id(result["point"]): result for result in noise}
+        gains = [frozen_noise.filter_gain_db(filtered[id(result["point"])], result) for result in shorted]
+
         transistor = analyse_oscillation(directory, "transistor", len(CHECK_POINTS))
         model = analyse_oscillation(directory, "model", len(CHECK_POINTS))
         error, worst = worst_error([result["f_hz"] for result in transistor], [result["f_hz"] for result in model])
@@ -673,10 +732,13 @@ def main():
                                       "comparator_offset_v": blocks["comparator_offset"],
                                       "comparator_gain": blocks["comparator_gain"]},
                        "table": points,
+                       "phase_noise": [{key: value for key, value in result.items() if key != "f_by_phases"}
+                                       for result in noise],
                        "check_points": [{"band": band, "code": code, "vtune": vtune, "transistor": t, "model": m}
                                         for (band, code, vtune), t, m in zip(CHECK_POINTS, transistor, model)]},
                       handle, indent=1)
-    except (BenchError, MeasureError, OSError) as error:
+    except (BenchError, MeasureError, OSError, model_noise.NoiseBenchError, frozen_noise.NoiseError,
+            leeson.LeesonError) as error:
         print(f"model_bench.py: {error}", file=sys.stderr)
         return 1
 
@@ -696,6 +758,36 @@ def main():
     print(f"detector_fit_residual_mv = {residual * 1e3:.2f}")
     print(f"flag_offset_mv = {flag_offset * 1e3:.2f}")
     print(f"model_cpu_s_per_us = {speed:.3f}")
+
+    print("# Phase noise: a Leeson estimate from .noise at 32 frozen phases of the cycle, because")
+    print("# ngspice has no periodic noise analysis. Tank from driven runs, Kv from the table's slope.")
+    for number, result in enumerate(noise):
+        point = result["point"]
+        print(f"# pn point {number}: BAND {point['band']}, CODE {point['code']}, VTUNE {point['vtune']:g} V"
+              + (" (steepest tuning)" if point["steepest"] else ""))
+        print(f"pn_dbc_{number} = {result['pn_1mhz_dbc']:.2f}")
+    point = worst_noise["point"]
+    print(f"# worst point: BAND {point['band']}, CODE {point['code']}, VTUNE {point['vtune']:g} V")
+    print(f"pn_amplitude_v = {point['amplitude_v']:.4f}")
+    print(f"pn_f0_ghz = {point['f0_hz'] / 1e9:.5f}")
+    print(f"pn_rp_ohm = {point['rp_ohm']:.1f}")
+    print(f"pn_ql = {point['ql']:.2f}")
+    print(f"pn_kv_mhz_per_v = {point['kv_hz_per_v'] / 1e6:.1f}")
+    print(f"pn_dfdi_ghz_per_a = {point['dfdi_hz_per_a'] / 1e9:.3f}")
+    print(f"pn_f_pair = {worst_noise['f_pair']:.4f}")
+    print(f"pn_f_tail = {worst_noise['f_tail']:.4f}")
+    for count, value in sorted(worst_noise["f_by_phases"].items()):
+        print(f"pn_f_total_{count}_phases = {value:.4f}")
+    print(f"pn_gate_ohm = {max(worst_noise['gate_p_ohm'], worst_noise['gate_n_ohm']):.1f}")
+    print(f"pn_tail_pa_per_rthz = {worst_noise['tail_pa_per_rthz']:.1f}")
+    for term in ("pn_pair_dbc", "pn_tail_dbc", "pn_varactor_fm_dbc", "pn_tail_fm_dbc"):
+        print(f"{term} = {worst_noise[term]:.2f}")
+    print(f"pn_1mhz_dbc = {worst_noise['pn_1mhz_dbc']:.2f}")
+    for result, gain in zip(shorted, gains):
+        point = result["point"]
+        print(f"# filter shorted at BAND {point['band']}, CODE {point['code']}, VTUNE {point['vtune']:g} V: "
+              f"{result['pn_1mhz_dbc']:.2f} dBc/Hz, same tank Rp and QL")
+    print(f"filter_gain_db = {min(gains):.2f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
