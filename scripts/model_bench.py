@@ -574,6 +574,68 @@ def analyse_oscillation(directory, prefix, count):
     return results
 
 
+def block_parameters(directory, head, header, netlist, vdd, coil, points):
+    """Model parameters from the analysed tank table and the tail, pair, detector and comparator runs."""
+    # tail at its operating TD, pair gm, detector and comparator
+    td = {code: float(np.mean([point["td_v"] for point in points if point["code"] == code])) for code in (0, 7)}
+    td_levels = [td[0] + (td[7] - td[0]) * code / 7 for code in range(8)]
+    dc_head = head.replace("driven admittance of the macro without its coil", "tail current and pair gm")
+    dc_job = start_ngspice(directory, "dc", dc_deck(dc_head, vdd, td_levels))
+    detector_job = start_ngspice(directory, "detector", detector_deck(header, netlist, vdd))
+    dc_log = finish_ngspice(directory, dc_job)
+    detector_log = finish_ngspice(directory, detector_job)
+
+    dc = read_log_figures(dc_log, [f"gm_{code}" for code in range(8)] + [f"itail_{code}" for code in range(8)])
+    i_tail = [dc[f"itail_{code}"] for code in range(8)]
+    gm = [dc[f"gm_{code}"] for code in range(8)]
+    if not all(value > 0 for value in i_tail + gm):
+        raise BenchError(f"tail currents {i_tail} and gm {gm} must be positive")
+
+    names = ([f"threshold_offset_{number}" for number in range(3)] + [f"dref_drop_{number}" for number in range(3)]
+             + ["comparator_offset", "comparator_gain"]
+             + [f"detector_{number}" for number in range(len(DETECTOR_AMPLITUDES))]
+             + [f"detector_drift_{number}" for number in range(len(DETECTOR_AMPLITUDES))])
+    blocks = read_log_figures(detector_log, names)
+
+    # tank loss without the model's own pair
+    for point in points:
+        code = point["code"]
+        point["g_pair_model"] = pair_conductance(point["amplitude"], i_tail[code], gm[code])
+        point["g"] = point["g_meas"] - point["g_pair_model"]
+
+    # detector transfer, quadratic through the measured points
+    a_low, a_high = AMPLITUDES["lo"][0], AMPLITUDES["hi"][0]
+    amplitudes = np.array(DETECTOR_AMPLITUDES)
+    transfer = np.array([blocks[f"detector_{number}"] for number in range(len(DETECTOR_AMPLITUDES))])
+    basis = np.column_stack([amplitudes / 2, np.ones_like(amplitudes), (amplitudes - a_low) * (amplitudes - a_high)])
+    fit, *_ = np.linalg.lstsq(basis, transfer, rcond=None)
+    residual = float(np.max(np.abs(basis @ fit - transfer)))
+    drift = max(abs(blocks[f"detector_drift_{number}"]) for number in range(len(DETECTOR_AMPLITUDES)))
+
+    threshold_offset = float(np.mean([blocks[f"threshold_offset_{number}"] for number in range(3)]))
+    flag_offset = threshold_offset + blocks["comparator_offset"]
+    # The comparator's gain is in the thousands; a tanh that steep would make the
+    # model's FLAG chatter on the tank ripple of the amplitude, so its width is held at 0.5 mV or more.
+    flag_width = max(vdd / (2 * blocks["comparator_gain"]), 0.5e-3)
+
+    parameters = {"l_half": coil["l_half"], "k_coil": coil["k_coil"], "r_half": coil["r_half"],
+                  "vtune_first": VTUNE_FIRST, "vtune_step": VTUNE_STEP, "a_low": a_low, "a_high": a_high,
+                  "det_gain": fit[0], "det_offset": fit[1], "det_curve": fit[2],
+                  "dref_drop": float(np.mean([blocks[f"dref_drop_{number}"] for number in range(3)])),
+                  "flag_offset": flag_offset, "flag_width": flag_width, "logic_width": LOGIC_WIDTH}
+    for code in range(8):
+        parameters[f"i_tail_{code}"] = i_tail[code]
+        parameters[f"gm_{code}"] = gm[code]
+    for point in points:
+        suffix = f"b{point['band']}_{point['level']}_{point['index']}"
+        parameters[f"c_{suffix}"] = point["c"]
+        parameters[f"g_{suffix}"] = point["g"]
+
+    return parameters, {"i_tail": i_tail, "gm": gm, "td_levels": td_levels, "amplitudes": amplitudes,
+                        "transfer": transfer, "residual": residual, "drift": drift, "flag_offset": flag_offset,
+                        "threshold_offset": threshold_offset, "blocks": blocks}
+
+
 def main():
     try:
         directory = os.environ["SIGNOFF_DIR"]
@@ -606,60 +668,12 @@ def main():
         finish_ngspice(directory, oscillator_job)
         analyse_table(directory, points, table_log, coil)
 
-        # tail at its operating TD, pair gm, detector and comparator
-        td = {code: float(np.mean([point["td_v"] for point in points if point["code"] == code])) for code in (0, 7)}
-        td_levels = [td[0] + (td[7] - td[0]) * code / 7 for code in range(8)]
-        dc_head = head.replace("driven admittance of the macro without its coil", "tail current and pair gm")
-        dc_job = start_ngspice(directory, "dc", dc_deck(dc_head, vdd, td_levels))
-        detector_job = start_ngspice(directory, "detector", detector_deck(header, netlist, vdd))
-        dc_log = finish_ngspice(directory, dc_job)
-        detector_log = finish_ngspice(directory, detector_job)
-
-        dc = read_log_figures(dc_log, [f"gm_{code}" for code in range(8)] + [f"itail_{code}" for code in range(8)])
-        i_tail = [dc[f"itail_{code}"] for code in range(8)]
-        gm = [dc[f"gm_{code}"] for code in range(8)]
-        if not all(value > 0 for value in i_tail + gm):
-            raise BenchError(f"tail currents {i_tail} and gm {gm} must be positive")
-
-        names = ([f"threshold_offset_{number}" for number in range(3)] + [f"dref_drop_{number}" for number in range(3)]
-                 + ["comparator_offset", "comparator_gain"]
-                 + [f"detector_{number}" for number in range(len(DETECTOR_AMPLITUDES))]
-                 + [f"detector_drift_{number}" for number in range(len(DETECTOR_AMPLITUDES))])
-        blocks = read_log_figures(detector_log, names)
-
-        # tank loss without the model's own pair
-        for point in points:
-            code = point["code"]
-            point["g_pair_model"] = pair_conductance(point["amplitude"], i_tail[code], gm[code])
-            point["g"] = point["g_meas"] - point["g_pair_model"]
-
-        # detector transfer, quadratic through the measured points
-        a_low, a_high = AMPLITUDES["lo"][0], AMPLITUDES["hi"][0]
-        amplitudes = np.array(DETECTOR_AMPLITUDES)
-        transfer = np.array([blocks[f"detector_{number}"] for number in range(len(DETECTOR_AMPLITUDES))])
-        basis = np.column_stack([amplitudes / 2, np.ones_like(amplitudes), (amplitudes - a_low) * (amplitudes - a_high)])
-        fit, *_ = np.linalg.lstsq(basis, transfer, rcond=None)
-        residual = float(np.max(np.abs(basis @ fit - transfer)))
-        drift = max(abs(blocks[f"detector_drift_{number}"]) for number in range(len(DETECTOR_AMPLITUDES)))
-
-        threshold_offset = float(np.mean([blocks[f"threshold_offset_{number}"] for number in range(3)]))
-        flag_offset = threshold_offset + blocks["comparator_offset"]
-        # The comparator's gain is in the thousands; a tanh that steep would make the
-        # model's FLAG chatter on the tank ripple of the amplitude, so its width is held at 0.5 mV or more.
-        flag_width = max(vdd / (2 * blocks["comparator_gain"]), 0.5e-3)
-
-        parameters = {"l_half": coil["l_half"], "k_coil": coil["k_coil"], "r_half": coil["r_half"],
-                      "vtune_first": VTUNE_FIRST, "vtune_step": VTUNE_STEP, "a_low": a_low, "a_high": a_high,
-                      "det_gain": fit[0], "det_offset": fit[1], "det_curve": fit[2],
-                      "dref_drop": float(np.mean([blocks[f"dref_drop_{number}"] for number in range(3)])),
-                      "flag_offset": flag_offset, "flag_width": flag_width, "logic_width": LOGIC_WIDTH}
-        for code in range(8):
-            parameters[f"i_tail_{code}"] = i_tail[code]
-            parameters[f"gm_{code}"] = gm[code]
-        for point in points:
-            suffix = f"b{point['band']}_{point['level']}_{point['index']}"
-            parameters[f"c_{suffix}"] = point["c"]
-            parameters[f"g_{suffix}"] = point["g"]
+        parameters, blocks_fit = block_parameters(directory, head, header, netlist, vdd, coil, points)
+        i_tail, gm = blocks_fit["i_tail"], blocks_fit["gm"]
+        td_levels, amplitudes, transfer = blocks_fit["td_levels"], blocks_fit["amplitudes"], blocks_fit["transfer"]
+        residual, drift, flag_offset = blocks_fit["residual"], blocks_fit["drift"], blocks_fit["flag_offset"]
+        threshold_offset, blocks = blocks_fit["threshold_offset"], blocks_fit["blocks"]
+        a_low, a_high = parameters["a_low"], parameters["a_high"]
 
         # model at the check points, and its speed
         run_ngspice(directory, "model", model_oscillator_deck(osdi, vdd, parameters, CHECK_POINTS))
