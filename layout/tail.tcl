@@ -94,7 +94,7 @@ lappend reference [list MPM pfet_01v8_lvt 10 1 14 [lrepeat 14 NPG] $mpm_strips]
 
 set rows [list \
     $logic_n $logic_p \
-    [concat {{RIN res_high_po_0p69 1 1.9 IREF NBIAS}} $mirror {{RFILT res_high_po_0p35 0.35 31 NBF NREF}}] \
+    [concat {{RIN res_high_po_0p69 1 1.9 IREF NBIAS}} $mirror {{RFILT0 res_high_po_0p35 0.35 31 NBF NFM} {RFILT1 res_high_po_0p35 0.35 31 NFM NREF}}] \
     $switches $reference]
 
 set ports {TD NBIAS IREF EN CODE0 CODE1 CODE2 VDD VSS}

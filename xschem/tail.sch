@@ -85,8 +85,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -1300 0 0 {name=CC W=20 L=20 MF=1 model=ca
 T {0.8 pF Miller cap across MPD, a 10% IREF step settles with 5% overshoot or less} 640 -1320 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 -1330 0 0 {name=l44 lab=NPG}
 C {devices/lab_pin.sym} 600 -1270 0 0 {name=l45 lab=NC}
-C {sky130_fd_pr/res_high_po.sym} 400 -400 0 0 {name=RFILT W=0.35 L=31 model=res_high_po spiceprefix=X mult=1}
-T {about 31 kohm, pole near 100 kHz with CFILT, the MOS caps and the leg gates} 440 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 -400 0 0 {name=RFILT W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
+T {about 62 kohm, pole near 50 kHz with CFILT, the MOS caps and the leg gates, so the reference copy's flicker stays off the tank} 440 -420 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 -430 0 0 {name=l46 lab=NREF}
 C {devices/lab_pin.sym} 400 -370 0 0 {name=l47 lab=NBF}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l48 lab=VSS}

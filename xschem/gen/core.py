@@ -10,7 +10,7 @@ P = dict(
     var_w=1600, var_nf=800, var_l=0.26, var_cap=30.7, var_cap_mf=4, var_res_w=1.41, var_res_l=3.5,
     trim=16.4, trim_mf=1,
     lsb_cap=15.55, msb_cap=22.1, lsb_sw=240, msb_sw=480, bank_res_l=21,
-    ctail_mf=6, cfilt_mf=3, rfilt_l=31,
+    ctail_mf=6, cfilt_mf=3, rfilt_l=62,
 )
 
 
@@ -75,7 +75,7 @@ def tail(p):
     s.cap("CC", 600, -1300, 20, 20, 1, "NPG", "NC", "0.8 pF Miller cap across MPD, a 10% IREF step settles with 5% overshoot or less")
 
     s.res("RFILT", 400, -400, 0.35, p["rfilt_l"], "NREF", "NBF", "VSS",
-          "about 31 kohm, pole near 100 kHz with CFILT, the MOS caps and the leg gates")
+          "about 62 kohm, pole near 50 kHz with CFILT, the MOS caps and the leg gates, so the reference copy's flicker stays off the tank")
     s.cap("CFILT", 600, -400, 30, 30, p["cfilt_mf"], "NBF", "VSS", "5.5 pF, stays charged while EN is low")
     # TD moves by tens of millivolts with each code step and reaches the filtered gate through
     # the legs' gate-drain capacitance. The node is made about six times larger, so the kick shrinks
