@@ -369,11 +369,12 @@ def _pick(record, names, path):
 def tank_table(path):
     """(band, VTUNE, amplitude, f0 in GHz) of the model's tank table.
 
-    The table is a list of entries under "tank", or nested as tank[band][vtune][amplitude].
+    The table is a list of entries under "tank" or "table" (the model bench's), or nested as
+    tank[band][vtune][amplitude].
     """
     try:
         data = json.loads(Path(path).read_text())
-        tank = data["tank"]
+        tank = data["tank"] if "tank" in data else data["table"]
     except OSError as error:
         raise DatasheetError(f"{path}: cannot read ({error.strerror})")
     except (ValueError, KeyError, TypeError) as error:
