@@ -965,3 +965,83 @@ The varactor's gate columns now carry the labels VGP and VGN, so that the benche
 the gates of the extracted varactor. Before this, the gate noise bench (``signoff sim
 design/runs.toml varnoise --corner tt``) read an unnamed node and printed 0 for the drawn
 varactor, and it now gives 4.23 nV/rtHz, the noise of 1,078 ohm (2026-12-24).
+
+Verilog-A model
+---------------
+
+The model (model/mbaro_vco.va, compiled by ``make model`` with OpenVAF) has the macro's pins
+less the buffer outputs. It holds the tank coil as two coupled halves with their series
+resistance, read by the bench from spice/coils.spice, a differential tank capacitance
+C(VTUNE, BAND, A) and loss G(VTUNE, BAND, A) in parallel, the pair current -(I/2) tanh(gm v / I)
+with I and gm for each code, a detector output fitted to the detector's transfer and a smooth
+flag. The amplitude is taken from the tank's energy, sqrt(v^2 + (L/C) i_L^2), which needs no
+filter. OpenVAF takes neither array parameters nor token pasting, so each table row is nine
+scalar parameters read by one analog function, and VTUNE is interpolated with a cubic kernel
+on the 0.15 V grid.
+
+The model bench (scripts/model_bench.py) takes the tank from 72 driven runs of the macro
+without its coil (mbaro_active), at 0.55 V (CODE 0) and 1.1 V (CODE 7) differential peak, over
+the four bands and VTUNE from 0.2 to 1.4 V. The tank nodes are driven at the coil's resonance
+with the small-signal capacitance, and the fundamental of the differential current gives
+G + j 2 pi f C. The capacitance is corrected for the trapezoidal rule's warping at the fixed
+10 ps step (0.13 to 0.18%). The table's loss is the measured conductance less what the model's
+pair returns at that amplitude. Tail currents come from a DC run of the tail with TD held at
+its operating level, gm from a 10 mV step of the tank nodes, and the detector and comparator
+from runs of their own. The bench writes its own .spiceinit with ``ngbehavior=hsa``, without
+which the extracted varactor's model bins are not found, and resets the circuit between
+points, because an operating point that starts from an oscillating run once landed on a false
+solution with the tank near -1.9 V.
+
+Against the oscillating transistor macro at five points off the table's grid, the worst
+frequency error is 0.17% at tt, 0.12% at ss and 0.18% at ff (``signoff sim
+signoff/mbaro_tank.toml model --corner C``, 2026-12-24). The model's amplitude is up to 15%
+high at BAND 0, where the loss between the two amplitudes is interpolated across two codes.
+
+Phase noise
+-----------
+
+ngspice has no periodic noise analysis, so the phase noise is a Leeson estimate from .noise.
+scripts/frozen_noise.py holds the tank nodes of mbaro_active at VDD +/- (A/2) cos(theta) at 32
+phases of the cycle and takes the differential noise current into the tank from the device
+contributions of one .noise run at each phase. The tail and filter coil are taken at 2f0 and
+everything else, the tank coil held apart at VDD, at f0. The densities are weighted by the
+impulse sensitivity of a sinusoidal tank. F moves by 0.01 dB from 32 to 64 phases and by about
+2 dB at 8 phases. The varactor bias resistors are seen to make noise (1,079 ohm at 1 MHz on
+each gate), and a gate whose resistor shows no noise fails the bench.
+
+The model bench judges 32 points: the four bands at VTUNE 0.2, 0.8 and 1.4 V and at the band's
+steepest tuning, each at CODE 0 and CODE 7. At each point four more driven runs (the code and
+the next code, each at two amplitudes) give the oscillation amplitude, where the driven
+conductance with the coil's loss crosses zero, and with it f0, Rp and QL. Kv comes from the
+table's slope at that amplitude, and df/dI from the two codes one step apart. The total adds
+the Leeson term of the pair and the rest at f0, the tail's at 2f0, the varactor resistors'
+FM through Kv and the tail's output noise at 1 MHz through df/dI.
+
+The first estimate missed the row by 0.5 dB at tt and ss, through the tail-current FM term at
+BAND 0, CODE 7, VTUNE 0.2 V. The gate filter resistor went from 31 to 62 kohm, and the estimate
+is now -111.3 dBc/Hz at tt, -111.3 at ss and -113.2 at ff. The record of both is in
+doc/attempts/phase_noise.md. With the filter coil shorted at three points, F doubles but the
+total moves by only 0.4 dB, because the tail-current FM term dominates, so the filter_benefit
+stretch row is missed. The whole bench takes about 5 CPU minutes a corner, two ngspice runs at
+a time.
+
+Search on the model
+-------------------
+
+The search bench (scripts/search_bench.py) runs the sequencer and tb/search_tester.sv in
+d_cosim against the Verilog-A model's carrier, at BAND 3 and VTUNE 0.8 V with a 20 ps step. It
+makes its own table of the search band, since benches share no results. The model's steady
+amplitude at each code, and from it the detector output, gives three thresholds: halfway
+between CODE 0 and CODE 1, halfway between CODE 3 and CODE 4, and a code step above CODE 7.
+Every start code runs at each threshold, and the shifted-out found bit and code are compared
+with what the model's table predicts. All 24 cases were right at tt (``signoff sim
+signoff/mbaro_tank.toml search --corner tt``, 2026-12-24, 2.7 minutes).
+
+Planted model fault
+-------------------
+
+tests/faults/tail_filter_caps.patch ties the gates of the tail's four MOS filter capacitors to
+VSS in the schematic and the layout alike, a slip that LVS cannot see. The gate filter's pole
+rises several times, and the model bench's estimate goes to -99.9 dBc/Hz at tt, so the
+phase_noise row fails. A fault drawn in the layout alone never reaches the model figures,
+because signoff refuses an extraction that does not match the schematic.
