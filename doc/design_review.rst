@@ -229,23 +229,31 @@ core unless they say otherwise. The design notes give each run in full.
      - Gain swept over VTUNE in each band and the resistors' noise read in .noise; the resistors
        now have half the squares (1.08 kohm), for -119.3 dBc/Hz at the first cut's peak gain.
        Spreading the C-V transition is not done.
-     - kv and varnoise benches of design/runs.toml at tt (sim), design notes. The FM term in the
-       model's report is not built yet.
+     - kv and varnoise benches of design/runs.toml at tt (sim), design notes. The model bench
+       prints the FM term at each band's steepest tuning (-117.1 dBc/Hz at BAND 0, CODE 0, tt).
+       Spreading the C-V transition is still not done.
    * - R17
      - model_frequency compared at the table's own points cannot fail.
      - check cannot fail
-     - Not built yet: the model is later work.
-     - model_frequency row and the model fault, with the model.
+     - The tank table comes from driven runs of the macro without its coil, so the coil enters
+       only the model, and the model is compared with the oscillating transistors at five points
+       off the table's grid and codes.
+     - model_frequency row at every corner in CI (0.17, 0.12, 0.18%); the model fault moves
+       phase_noise to -99.9 dBc/Hz.
    * - R18
      - Tank C with no amplitude axis; df/dI of the model is zero.
      - likely misses phase_noise
-     - Not built yet.
-     - phase_noise row, with the model.
+     - The table has two amplitudes, each at its own code. Kv comes from the table's slope at
+       each point's amplitude, and df/dI from driven runs at two codes one step apart. Both are
+       printed.
+     - phase_noise row at every corner, with each term printed (df/dI -13.7 GHz/A at the worst
+       point, tt).
    * - R19
      - Model bench and its fault as about 48 oscillating runs a corner.
      - likely misses the 30 minute aim
-     - Not built yet.
-     - CPU time of the model bench, with the model.
+     - Short driven runs in two ngspice sessions at a time, five oscillating runs for the
+       comparison only. The search bench makes a table of its one band.
+     - About 5 CPU minutes a corner; CI wall time 1,783 s with the model fault.
    * - R20
      - Capacitor branches of the tank are lossless in simulation.
      - likely misses output_power in silicon
@@ -258,5 +266,5 @@ core unless they say otherwise. The design notes give each run in full.
    * - R21
      - Eight frozen phases move F by 3 to 4 dB.
      - weakens phase_noise_typical and filter_benefit
-     - Not built yet.
-     - Model bench output, with the model.
+     - 32 phases over the cycle, with the 8, 16 and 32 phase results printed.
+     - Model bench output: F is 4.13, 2.79 and 2.75 at 8, 16 and 32 phases at the worst tt point.

@@ -29,57 +29,70 @@ out digitally, without an RF probe.
 The pair, tail, varactor and band bank are simulated from their extracted layouts, with the
 estimated series resistance of the tank's capacitor branches and the routing between the
 leaves. The buffer, detector and comparator are schematics with estimated wire loads. Every
-figure below comes from `bash .ci/run` in a clean clone on 2026-12-24 (commit 972f554), that
-is `signoff run` on both configurations, on ngspice 45 with the PDK's models. The model and
-flow rows are not built yet and stand in `signoff/pending`.
+figure below comes from `bash .ci/run` in a clean clone on 2026-12-24 (commit f5be3f5), that
+is `signoff run` on both configurations, on ngspice 45 with the PDK's models. Both end in
+SIGNOFF PASS, with all four planted faults caught, in 1,783 s of wall time on 8 cores. The
+[datasheet](doc/datasheet.md) is generated from the same run.
 
 | Row | Limit | tt | ss | ff | Netlist | Bench |
 |---|---|---|---|---|---|---|
 | Lowest frequency of the bands | at most 2.30 GHz | 2.148 | 2.079 | 2.223 | extracted core | tuning |
 | Highest frequency of the bands | at least 2.55 GHz | 2.745 | 2.734 | 2.743 | extracted core | tuning |
 | Smallest overlap of adjacent bands | at least 0 MHz | 162 | 172 | 130 | extracted core | tuning |
-| Coverage of 2.30 to 2.55 GHz, drawn core configuration | at least 0 MHz | met | met | met | extracted core | tuning |
+| Coverage of 2.30 to 2.55 GHz, drawn core configuration | at least 0 MHz | 152 | 172 | 77 | extracted core | tuning |
+| Phase noise at 1 MHz, Leeson estimate | at most -108 dBc/Hz | -111.3 | -111.3 | -113.2 | model on the extracted core | model |
+| Phase noise at 1 MHz, stretch | at most -116 dBc/Hz, tt | -111.3 (missed) | | | model on the extracted core | model |
+| Filter benefit, stretch | at least 3 dB | 0.43 (missed) | 0.45 | 0.47 | model on the extracted core | model |
+| Model frequency against the transistors | at most 1% | 0.17 | 0.12 | 0.18 | model and extracted core | model |
 | Start-up, enable to 90% of the amplitude | at most 250 ns, ss | | 11.3 | | extracted core | startup |
 | Pushing at 0.8 V tune, 1.62 to 1.98 V | at most 50 MHz/V | 4.6 | 6.1 | 5.9 | extracted core | pushing |
 | Detector against the peak amplitude, 0.4 to 1.2 V | at most 10% | 4.76 | 4.66 | 4.75 | schematic | detector |
 | Flag threshold error, 30 mismatch samples at 0.4 V | at most 10%, tt | 3.48 | | | schematic | flag |
 | Whole macro finds and shifts out the flag code | 1 | 1 | 1 | 1 | extracted core | macro |
-| Output power into 50 ohm, CODE 0, BAND 3 | at least -15 dBm | -8.3 | -9.3 | -8.0 | extracted core | macro |
-| Second harmonic, CODE 7, BAND 0 | at most -20 dBc | -27.6 | -27.4 | -26.5 | extracted core | macro |
-| Supply current at CODE 7 | at most 13 mA, tt | 12.06 | | | extracted core | supply |
+| Output power into 50 ohm, CODE 0, BAND 3 | at least -15 dBm | -8.3 | -9.5 | -7.7 | extracted core | macro |
+| Second harmonic, CODE 7, BAND 0 | at most -20 dBc | -27.6 | -27.1 | -27.0 | extracted core | macro |
+| Supply current at CODE 7 | at most 13 mA, tt | 12.05 | | | extracted core | supply |
 | Failed checks of the sequencer testbench | 0 | 0 | | | logic | sequencer |
-| Phase noise at 1 MHz, model | at most -108 dBc/Hz | not built | | | model | model |
-| Model frequency against the extracted core | at most 1% | not built | | | model | model |
+| Unknown outputs after reset in Icarus | 0 | 0 | | | logic | sequencer |
+| Failed full searches on the model | 0 | 0 | | | logic on the model | search |
+| Setup and hold slack of the routed sequencer, slow and fast, 5% derate | at least 0 ns | 55.9, 0.20 | | | routed logic | flow |
+| Routing, antenna and DRC violations of the routed sequencer | 0 | 0 | | | routed logic | flow |
 
-The drawn core's configuration (signoff/core.toml) ends in SIGNOFF PASS: zero DRC errors in
-both decks, LVS matched for all four leaves, and the tuning coverage met at every corner. The
-macro's configuration ends in SIGNOFF OPEN, with only the model, flow and logic rows that are
-not built yet failing. The mean of the 30 flag samples is 1.5%. The macro bench also prints the
-tank amplitude: 0.54 V at CODE 0, BAND 3 and 1.09 V at CODE 7, BAND 0 at tt, 0.48 V and 0.98 V
-at ss, 0.60 V and 1.20 V at ff. The tester in that bench sets VREF halfway between the
-detector outputs of CODE 3 and CODE 4, so the flag code is 4 at every corner.
+The phase noise is a Leeson estimate from .noise at 32 frozen phases of the cycle, because
+ngspice has no periodic noise analysis. Its tank comes from driven runs of the extracted
+macro without its coil, and its largest term is the tail current's noise at 1 MHz through the
+frequency's dependence on the tail current. The two stretch rows are missed and are listed in
+`signoff/pending` with the reason. The drawn core's configuration (signoff/core.toml) has zero
+DRC errors in both decks and LVS matched for all four leaves. The tank amplitude is 0.54 V at
+CODE 0, BAND 3 and 1.09 V at CODE 7, BAND 0 at tt, 0.48 V and 0.98 V at ss, and 0.59 V and
+1.20 V at ff, where it sits 4 mV above the detector's range (an open case in the pending list).
 
 Outside CI, `make crossings` runs the short benches at five crossings of supply, temperature
-and passives, and every row holds there with the design's margins (doc/crossings.md). The
-design notes record each run with its command.
+and passives, and every row holds there with the design's margins (doc/crossings.md, run
+before the gate filter resistor was lengthened). The design notes record each run with its
+command.
 
 ![Drawn varactor](doc/layout_varactor.png)
 
 ## Using it
 
-Required tools: ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with NumPy,
-pytest and the klayout module, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's
-sign-off command. Only a `signoff run` whose
+Required tools: ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenVAF, Yosys,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, pytest and the
+klayout module (and matplotlib for the datasheet), the SKY130 PDK under `$PDK_ROOT`, and
+`signoff`, the project's sign-off command. Only a `signoff run` whose
 last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in
 `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make sim` | Netlists the leaves, builds the sequencer and runs the whole macro at tt, printing its figures |
-| `make layout`, `make extract` | Draws the pair, tail, varactor and band bank in Magic, and extracts the pair, varactor and band bank with their fingers folded |
+| `make layout`, `make extract` | Draws the pair, tail, varactor and band bank in Magic, and extracts them with their fingers folded |
+| `make model` | Compiles the Verilog-A model with OpenVAF |
+| `make flow` | Takes the sequencer through the stock OpenROAD flow on sky130hd and times it at the slow and fast corners |
 | `make test` | Builds everything from source, runs the pytest tests and `signoff run` whole on every configuration in `signoff/` |
 | `make crossings` | Runs the tuning, start-up, detector, flag and buffer benches at the crossings of `design/runs.toml` and writes `doc/crossings.md` (outside CI) |
 | `make kv` | Sweeps the tuning gain over VTUNE in each band at tt (outside CI) |
+| `make datasheet RUN=build/signoff COMMIT=... DATE=...` | Writes doc/datasheet.md and its plots from a finished `signoff run` of both configurations (outside CI) |
 | `bash .ci/run` | Installs what the checks use, then runs `make test` |
 
 ## Ports
@@ -113,9 +126,11 @@ carries a found bit and CODE[2:0], MSB first, one bit a clock, and DONE rises in
 | `xschem/` | leaf schematics, typed out by the scripts in `xschem/gen/` |
 | `layout/` | Magic Tcl scripts of the four drawn core leaves and their extraction |
 | `spice/` | hand-written levels above the leaves: coils, core (with estimated series resistance and wire loads), macro |
-| `rtl/`, `tb/` | sequencer, its self-checking testbench and the tester used by the macro testbench |
+| `rtl/`, `tb/` | sequencer, its self-checking and reset testbenches, and the testers of the macro and model search benches |
+| `model/` | Verilog-A model of the oscillator, detector and flag |
+| `flow/` | OpenROAD flow script and constraints of the sequencer |
 | `benches/` | ngspice testbenches, one for each figure group of the specification |
-| `scripts/` | measurement code for what the decks can't do alone, tested in `tests/` |
+| `scripts/` | measurement code for what the decks can't do alone, the model, search and phase-noise benches and the datasheet generator, tested in `tests/` |
 | `signoff/` | sign-off configurations (the macro, kind models, and the drawn core, kind analog), the locked limits and the pending list |
 | `design/` | configuration of the runs made outside CI: crossings, tuning gain, gate noise, CS capacitance, varactor C-V, buffer |
-| `doc/` | design notes, design review, crossings table and layout pictures |
+| `doc/` | datasheet, design notes, design review, attempts on missed rows, crossings table and layout pictures |
