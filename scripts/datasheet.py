@@ -12,12 +12,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import crossings_table  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CONFIGS = ["mbaro_tank", "core"]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
-TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 LOGIC_BENCHES = {"sequencer": "logic", "flow": "logic", "search": "logic on the model", "model": "model"}
 LOAD_OHM = 50.0
 RATING_V = 1.8
@@ -108,18 +108,9 @@ def read_values(path):
 def read_table(path):
     """Rows of signoff's table.md, as dicts keyed by its columns."""
     try:
-        lines = [line.strip() for line in Path(path).read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise DatasheetError(f"{path}: cannot read ({error.strerror})")
-    if len(lines) < 2 or [cell.strip() for cell in lines[0].strip("|").split("|")] != TABLE_COLUMNS:
-        raise DatasheetError(f"{path}: the header is not {' | '.join(TABLE_COLUMNS)}")
-    rows = []
-    for line_number, line in enumerate(lines[2:], start=3):
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if not line.startswith("|") or len(cells) != len(TABLE_COLUMNS):
-            raise DatasheetError(f"{path}: line {line_number} is not a row of {len(TABLE_COLUMNS)} cells")
-        rows.append(dict(zip(TABLE_COLUMNS, cells)))
-    return rows
+        return crossings_table.read_table(path)
+    except crossings_table.TableError as error:
+        raise DatasheetError(str(error))
 
 
 def read_report(path):
