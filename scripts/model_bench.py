@@ -636,15 +636,20 @@ def block_parameters(directory, head, header, netlist, vdd, coil, points):
                         "threshold_offset": threshold_offset, "blocks": blocks}
 
 
+def signoff_environment():
+    """Run folder, header, netlist, supply and corner that signoff gives a command bench."""
+    try:
+        return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"])
+    except KeyError as error:
+        raise BenchError(f"{error.args[0]} is not set")
+
+
 def main():
     try:
-        directory = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ["SIGNOFF_CORNER"]
-    except KeyError as error:
-        print(f"model_bench.py: {error.args[0]} is not set", file=sys.stderr)
+        directory, header, netlist, vdd, corner = signoff_environment()
+    except BenchError as error:
+        print(f"model_bench.py: {error}", file=sys.stderr)
         return 1
     root = os.getcwd()
     osdi = os.path.join(root, "build/model/mbaro_vco.osdi")
@@ -698,7 +703,6 @@ def main():
         for (prefix, runs), job in zip(sessions, jobs):
             analyse_table(directory, runs, finish_ngspice(directory, job), coil, prefix)
 
-        noise_jobs = []
         for number, point in enumerate(judged):
             code, neighbour = point["code"], model_noise.NEIGHBOUR[point["code"]]
             own = [run for run in drives if run["judged"] == number and run["code"] == code]
@@ -711,7 +715,6 @@ def main():
             state["kv_hz_per_v"] = model_noise.tuning_gain(points, point["band"], state["amplitude_v"],
                                                            point["vtune"], state["f0_hz"], axes, interpolate_row)
             point.update(state)
-            noise_jobs.append(point)
 
         def noise_run(point, variant="filtered"):
             estimate = frozen_noise.estimate(
@@ -722,12 +725,13 @@ def main():
             return dict(estimate, point=point)
 
         with ThreadPoolExecutor(max_workers=2) as pool:
-            noise = list(pool.map(noise_run, noise_jobs))
+            noise = list(pool.map(noise_run, judged))
         worst_noise = leeson.worst(noise)
 
         # The filter shorted at the worst point and at both ends of the band plan
         compared = [worst_noise["point"]] + [point for point in judged if point["vtune"] == 0.8 and not point["steepest"]
-                                             and (point["band"], point["code"]) in ((0, 7), (3, 0))]
+                                             and (point["band"], point["code"]) in ((0, 7), (3, 0))
+                                             and point is not worst_noise["point"]]
         with ThreadPoolExecutor(max_workers=2) as pool:
             shorted = list(pool.map(lambda point: noise_run(point, "shorted"), compared))
         filtered = {id(result["point"]): result for result in noise}

@@ -175,12 +175,9 @@ def search_deck(osdi, vdd, parameters, vref_levels, root):
 
 def main():
     try:
-        directory = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        print(f"search_bench.py: {error.args[0]} is not set", file=sys.stderr)
+        directory, header, netlist, vdd, _ = bench.signoff_environment()
+    except bench.BenchError as error:
+        print(f"search_bench.py: {error}", file=sys.stderr)
         return 1
     root = os.getcwd()
     osdi = os.path.join(root, "build/model/mbaro_vco.osdi")
