@@ -29,10 +29,11 @@ out digitally, without an RF probe.
 The pair, tail, varactor and band bank are simulated from their extracted layouts, with the
 estimated series resistance of the tank's capacitor branches and the routing between the
 leaves. The buffer, detector and comparator are schematics with estimated wire loads. Every
-figure below comes from `bash .ci/run` in a clean clone on 2026-12-24 (commit f5be3f5), that
+figure below comes from `bash .ci/run` in a clean clone on 2026-12-24 (commit e1c89c6), that
 is `signoff run` on both configurations, on ngspice 45 with the PDK's models. Both end in
-SIGNOFF PASS, with all four planted faults caught, in 1,783 s of wall time on 8 cores. The
-[datasheet](doc/datasheet.md) is generated from the same run.
+SIGNOFF PASS, with all four planted faults caught, in 1,537 s of wall time on 8 cores. The
+[datasheet](doc/datasheet.md) is generated from the run before it (commit f5be3f5, 1,783 s),
+whose figures agree with these to the digits shown.
 
 | Row | Limit | tt | ss | ff | Netlist | Bench |
 |---|---|---|---|---|---|---|
