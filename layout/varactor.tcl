@@ -41,7 +41,7 @@ sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_m
 load var_trim -silent   ;# sets the top of BAND 0
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
     {w 16.4 l 16.4}]
-load var_bias -silent   ;# about 1.2 kohm, the kit's 1.41 um width
+load var_bias -silent   ;# the kit's 1.41 um width, length from the schematic
 sky130::sky130_fd_pr__res_high_po_1p41_draw [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] \
     [list l $bias_length guard 0]]
 
@@ -106,7 +106,7 @@ foreach side {1 -1} {
         rect $layer [expr {$gl + 0.1}] [expr {$bottom + 0.1}] [expr {$gr - 0.1}] [expr {$top - 0.1}]
     }
     rect m4 $gl [expr {$yc - 63.6}] [expr {$xc - 15.25}] [expr {$yc + 63.6}]
-    rect m1 [expr {$xg - 0.65}] $top [expr {$xg + 0.65}] [expr {$yr - 3.4}]
+    rect m1 [expr {$xg - 0.65}] $top [expr {$xg + 0.65}] [expr {$yr - $bias_length / 2.0 - 1.65}]
 
     # Bottom plates of the column merged in m3 and tied along the column's foot to
     # the tank strap, which also takes the trim MIM's top plate

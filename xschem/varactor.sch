@@ -15,8 +15,8 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VSS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=VGP}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RVP W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
-T {about 1.2 kohm, FM noise against tank loss, see the design notes} 40 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RVP W=1.41 L=1.2 model=res_high_po spiceprefix=X mult=1}
+T {about 0.55 kohm, FM noise against tank loss, see the design notes} 40 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=l5 lab=VTUNE}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=l6 lab=VGP}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l7 lab=VSS}
@@ -34,8 +34,8 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l12 lab=VSS}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l13 lab=VGN}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l15 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 -200 0 0 {name=RVN W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
-T {about 1.2 kohm, FM noise against tank loss, see the design notes} 440 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 -200 0 0 {name=RVN W=1.41 L=1.2 model=res_high_po spiceprefix=X mult=1}
+T {about 0.55 kohm, FM noise against tank loss, see the design notes} 440 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 -230 0 0 {name=l16 lab=VTUNE}
 C {devices/lab_pin.sym} 400 -170 0 0 {name=l17 lab=VGN}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l18 lab=VSS}

@@ -7,7 +7,7 @@ OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().paren
 
 P = dict(
     pair_w=96, pair_nf=24,
-    var_w=1600, var_nf=800, var_l=0.26, var_cap=30.7, var_cap_mf=4, var_res_w=1.41, var_res_l=3.5,
+    var_w=1600, var_nf=800, var_l=0.26, var_cap=30.7, var_cap_mf=4, var_res_w=1.41, var_res_l=1.2,
     trim=16.4, trim_mf=1,
     lsb_cap=15.55, msb_cap=22.1, lsb_sw=240, msb_sw=480, bank_res_l=21,
     ctail_mf=6, cfilt_mf=3, rfilt_l=62,
@@ -131,7 +131,7 @@ def varactor(p):
               "inversion-mode varactor, L 0.26 um for a low channel resistance, "
               "the shortest length whose fingers take gate contacts at both ends")
         s.res(f"RV{side}", x, -200, p["var_res_w"], p["var_res_l"], "VTUNE", f"VG{side}", "VSS",
-              "about 1.2 kohm, FM noise against tank loss, see the design notes")
+              "about 0.55 kohm, FM noise against tank loss, see the design notes")
         s.cap(f"CV{side}", x + 150, -200, p["var_cap"], p["var_cap"], p["var_cap_mf"], f"VG{side}", f"TANK{side}",
               "coupling cap, twice the varactor at 1.4 V so the gate sees most of the swing")
         s.cap(f"CT{side}", x + 250, -200, p["trim"], p["trim"], p["trim_mf"], f"TANK{side}", "VSS",
