@@ -127,10 +127,14 @@ build/rtl/search_tester.vvp: rtl/mbaro_seq.sv tb/search_tester.sv
 CROSSINGS := ss_hv_cold ff_lv_hot ss_lv_hot ss_low_passives ff_high_passives
 CROSSING_BENCHES := tuning startup detector flag buffer
 
-crossings: $(CROSSING_BENCHES:%=crossings-%)
-	$(PYTHON) scripts/crossings_table.py build/crossings $(CROSSING_BENCHES) --out doc/crossings.md
+# The table names the commit that the runs were made on, and says so when the tree had changes.
+CROSSINGS_COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD || echo ' with uncommitted changes')
 
-crossings-%: netlist
+crossings: $(CROSSING_BENCHES:%=crossings-%)
+	$(PYTHON) scripts/crossings_table.py build/crossings $(CROSSING_BENCHES) --out doc/crossings.md \
+	  --commit "$(CROSSINGS_COMMIT)" --date "$$(date -u +%Y-%m-%d)"
+
+crossings-%: netlist layout extract
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 	  rm -f build/crossings/$*.$$corner.md; \
