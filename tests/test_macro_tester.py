@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -7,9 +6,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl/mbaro_seq.sv", ROOT / "tb/macro_tester.sv", ROOT / "tb/macro_tester_tb.sv"]
-
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
-
 
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):

@@ -1,5 +1,4 @@
 import math
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -276,7 +275,6 @@ def test_cli_column_out_of_range_exits_nonzero(tmp_path):
 
 # NGSPICE
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_ngspice_wrdata_layout(tmp_path):
     deck = tmp_path / "sine.sp"
     out = tmp_path / "sine.txt"

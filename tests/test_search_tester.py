@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -8,9 +7,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl/mbaro_seq.sv", ROOT / "tb/search_tester.sv", ROOT / "tb/search_tester_tb.sv"]
 LINE = re.compile(r"^search level=(\d) start=(\d) done=(\d) found=(\d) code=(\d) clocks=(\d+)", re.MULTILINE)
-
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
-
 
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
