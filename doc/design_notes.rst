@@ -791,6 +791,41 @@ width that the kit's generator draws). Their noise reads as 1.08 kohm in ``.nois
 (4.23 nV/rtHz, same command), and the FM term at the peak gain is -119.3 dBc/Hz at 27 C. Spreading the C-V
 transition over more of 0.2 to 1.4 V would lower the peak gain itself and is left for later.
 
+Once the tail's noise falls, the varactor term sets the worst point at BAND 0, CODE 0, at the
+steepest tune (design review R32), so we halved the resistors again: L 1.2 um at W 1.41 um, which
+reads as 554 ohm in ``.noise`` (3.03 nV/rtHz on a gate, ``signoff sim design/runs.toml varnoise
+--corner tt``, 2026-12-24). The layout takes the length from the schematic, and the strap to the
+resistor's lower end now follows that length (it was placed for 3.5 um and left the gate column
+open at 1.2 um, which the extraction check caught). The cost, from the buffer bench of
+design/runs.toml on 2026-12-24 with the resistors at 1.08 and 0.55 kohm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Amplitude, CODE 0 BAND 3 (V)
+     - Amplitude, CODE 7 BAND 0 (V)
+     - Output power (dBm)
+   * - ss, 1.62 V, 125 C (``--corner ss_lv_hot``), 1.08 kohm
+     - 0.487
+     - 1.072
+     - -12.00
+   * - same, 0.55 kohm
+     - 0.463
+     - 1.019
+     - -12.32
+   * - ff, 1.98 V, 125 C (``--corner ff``), 1.08 kohm
+     - 0.624
+     - 1.258
+     - -7.44
+   * - same, 0.55 kohm
+     - 0.589
+     - 1.188
+     - -7.75
+
+The amplitude falls by about 5% and the output power by 0.3 dB. The lowest amplitude stays
+above the detector's 0.4 V, and the highest, at ff, comes back under its 1.2 V.
+
 Output power at slow and hot
 ----------------------------
 
