@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import crossings_table  # noqa: E402
+import leeson  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -285,6 +286,69 @@ def scaled_noise(level_1mhz, offsets):
     return level_1mhz - 20 * np.log10(np.asarray(offsets, dtype=float) / 1e6)
 
 
+NOISE_TERMS = {"pn_pair_dbc": "pair (Leeson)", "pn_tail_dbc": "tail at 2f0 (Leeson)",
+               "pn_varactor_fm_dbc": "varactor resistors, FM", "pn_tail_fm_dbc": "tail current, FM"}
+
+
+def noise_curves(record, path):
+    """Each phase-noise term over offset, in dBc/Hz, from the densities that the model bench stored.
+
+    The Leeson terms fall as 1/f^2 from their white level at 1 MHz, and the FM terms follow
+    their own low-frequency densities, so a flicker density falls 30 dB a decade.
+    """
+    try:
+        offsets = np.array(record["offsets_hz"], dtype=float)
+        densities = {name: np.array(record[name], dtype=float)
+                     for name in ("gate_p_v2_per_hz", "gate_n_v2_per_hz", "tail_a2_per_hz")}
+        kv = float(record["point"]["kv_hz_per_v"])
+        dfdi = float(record["point"]["dfdi_hz_per_a"])
+        levels = {name: float(record[name]) for name in list(NOISE_TERMS) + [TOTAL_NOISE]}
+    except (KeyError, TypeError, ValueError) as error:
+        raise DatasheetError(f"{path}: garbled noise spectra ({error.__class__.__name__}: {error})")
+    if offsets.ndim != 1 or offsets.size < 2 or np.any(np.diff(offsets) <= 0) or not offsets[0] > 0:
+        raise DatasheetError(f"{path}: the spectra's offsets do not rise from above zero")
+    for name, density in densities.items():
+        if density.shape != offsets.shape or not np.all(np.isfinite(density)) or np.any(density < 0):
+            raise DatasheetError(f"{path}: {name} is not a finite density at each offset")
+    at = np.flatnonzero(np.isclose(offsets, 1e6, rtol=1e-6))
+    if at.size != 1:
+        raise DatasheetError(f"{path}: the spectra hold no 1 MHz offset")
+
+    ratios = {"pn_pair_dbc": 10 ** (levels["pn_pair_dbc"] / 10) * (1e6 / offsets) ** 2,
+              "pn_tail_dbc": 10 ** (levels["pn_tail_dbc"] / 10) * (1e6 / offsets) ** 2}
+    try:
+        ratios["pn_varactor_fm_dbc"] = np.array([
+            leeson.fm_voltage_ratio(kv, [gate_p, gate_n], offset) for offset, gate_p, gate_n
+            in zip(offsets, densities["gate_p_v2_per_hz"], densities["gate_n_v2_per_hz"])])
+        ratios["pn_tail_fm_dbc"] = np.array([leeson.fm_current_ratio(dfdi, tail, offset)
+                                             for offset, tail in zip(offsets, densities["tail_a2_per_hz"])])
+    except leeson.LeesonError as error:
+        raise DatasheetError(f"{path}: {error}")
+    ratios[TOTAL_NOISE] = sum(ratios.values())
+    curves = {name: 10 * np.log10(ratio) for name, ratio in ratios.items()}
+    for name, level in levels.items():
+        if abs(curves[name][at[0]] - level) > 0.05:
+            raise DatasheetError(f"{path}: the spectra give {curves[name][at[0]]:.2f} dBc/Hz for {name} at 1 MHz, "
+                                 f"the bench {level:.2f}")
+    return dict(curves, offsets_hz=offsets)
+
+
+def noise_spectra(run):
+    """Phase noise against offset at each corner's worst point, from the model bench's model_params.json."""
+    spectra = {}
+    for corner in run.corners:
+        path = run.bench_folder("model", corner["name"]) / "model_params.json"
+        if not path.exists():
+            continue
+        try:
+            data = json.loads(path.read_text())
+        except (OSError, ValueError) as error:
+            raise DatasheetError(f"{path}: cannot read ({error})")
+        if "noise_spectra" in data:
+            spectra[corner["name"]] = noise_curves(data["noise_spectra"], path)
+    return spectra
+
+
 def stress(run, corner="ff"):
     folder = run.bench_folder("macro", corner)
     figures = read_figures(folder) if folder.is_dir() else {}
@@ -542,17 +606,19 @@ def plot_spectrum(run, out, corner="tt"):
     return path, []
 
 
-def plot_noise(terms, out, corner="tt"):
-    if not terms:
+def plot_noise(spectra, out, corner="tt"):
+    if not spectra:
         return None
-    offsets = np.logspace(5, 7, 41)
     plt, figure, axes = _figure()
-    for name, level in sorted(terms.get(corner, {}).items()):
-        if name != TOTAL_NOISE:
-            axes.semilogx(offsets, scaled_noise(level, offsets), linewidth=1, label=f"{name} at {corner}")
-    for other, found in terms.items():
-        axes.semilogx(offsets, scaled_noise(found[TOTAL_NOISE], offsets), linewidth=2,
+    for name, label in NOISE_TERMS.items():
+        if corner in spectra:
+            axes.semilogx(spectra[corner]["offsets_hz"], spectra[corner][name], linewidth=1,
+                          label=f"{label} at {corner}")
+    for other, curves in spectra.items():
+        axes.semilogx(curves["offsets_hz"], curves[TOTAL_NOISE], linewidth=2,
                       linestyle="-" if other == corner else "--", label=f"total at {other}")
+    offsets = np.concatenate([curves["offsets_hz"] for curves in spectra.values()])
+    axes.set_title(f"Phase noise at the worst point, {offset_text(offsets.min())} to {offset_text(offsets.max())}")
     axes.set_xlabel("Offset (Hz)")
     axes.set_ylabel("Phase noise (dBc/Hz)")
     axes.grid(True, which="both", alpha=0.3)
@@ -560,6 +626,13 @@ def plot_noise(terms, out, corner="tt"):
     path = Path(out) / "datasheet_phase_noise.png"
     _save(plt, figure, path)
     return path
+
+
+def offset_text(hertz):
+    for unit, scale in (("MHz", 1e6), ("kHz", 1e3)):
+        if hertz >= scale:
+            return f"{number(hertz / scale, 3)} {unit}"
+    return f"{number(hertz, 3)} Hz"
 
 
 # DOCUMENT PARTS
@@ -805,10 +878,19 @@ def render(runs, root, out, date, commit):
     missing += absent
     lines += _plot_block(spectrum, out, "Spectrum of one output (OUTP) into 50 ohm at tt, CODE 0, BAND 3, over the "
                          "macro bench's 100 ns power window with a flat-top window.", "output spectrum")
-    noise = plot_noise(terms, out)
-    lines += _plot_block(noise, out, "Phase-noise estimate against offset, each term at tt and the total at each "
-                         "corner. The curves are the 1 MHz terms scaled as 1/f^2 (20 dB a decade), so a flicker "
-                         "(1/f^3) region at small offsets is not shown.", "phase-noise estimate")
+    spectra = noise_spectra(tank)
+    absent = [corner for corner in tank_corners if corner in terms and corner not in spectra]
+    if absent:
+        missing.append("noise spectra of the model bench at " + ", ".join(absent))
+    noise = plot_noise(spectra, out)
+    covered = ""
+    if spectra:
+        offsets = np.concatenate([curves["offsets_hz"] for curves in spectra.values()])
+        covered = f" from {offset_text(offsets.min())} to {offset_text(offsets.max())}"
+    lines += _plot_block(noise, out, f"Phase-noise estimate at the worst point against offset{covered}, each term at "
+                         "tt and the total at each corner. Each FM term follows its own .noise density over offset "
+                         "(a flicker density falls 30 dB a decade), and the Leeson terms fall as 1/f^2 from their "
+                         "white level at 1 MHz.", "phase-noise estimate")
     layouts = sorted((Path(root) / "doc").glob("layout_*.png"))
     if layouts:
         lines += ["Layout of the drawn leaves:", ""]

@@ -3,10 +3,10 @@ import argparse
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
-from dataclasses import dataclass
+import threading
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -44,6 +44,7 @@ class Point:
     amplitude_v: float  # differential peak on the tank
     f0_hz: float
     variant: str = "filtered"  # or "shorted": the filter coil replaced by a short
+    hold: dict = None  # node: driven-run waveform over the cycle, at 2 pi k / len
 
 
 @dataclass
@@ -56,22 +57,22 @@ class Tank:
 
 # PHASE GRID
 
-def half_cycle(count):
-    """Angles 2 pi k / count for k = 0 to count / 2.
-
-    v = A cos(theta) repeats its state at 2 pi - theta, so the other half of the cycle is
-    not simulated. Grids of count / 2 and count / 4 are subsets of this one.
-    """
+def cycle(count):
+    """Angles 2 pi k / count over the whole cycle. Grids of count / 2 and count / 4 are subsets."""
     if count < 8 or count % 8:
         raise NoiseError(f"phase count must be a multiple of 8, got {count}")
-    return [2 * math.pi * k / count for k in range(count // 2 + 1)]
+    return [2 * math.pi * k / count for k in range(count)]
 
 
-def full_cycle(half_angles, half_values):
-    """Mirror a half-cycle grid from 0 to pi onto the whole cycle."""
-    angles = list(half_angles) + [2 * math.pi - a for a in reversed(half_angles[1:-1])]
-    values = list(half_values) + list(reversed(half_values[1:-1]))
-    return np.array(angles), np.array(values)
+def held_values(hold, count):
+    """Each held node's value at the count phases of the cycle, from a waveform on a finer grid."""
+    values = {}
+    for node, waveform in (hold or {}).items():
+        waveform = [float(value) for value in waveform]
+        if not waveform or len(waveform) % count or not all(math.isfinite(value) for value in waveform):
+            raise NoiseError(f"the {node} waveform has {len(waveform)} samples, not a finite multiple of {count}")
+        values[node] = waveform[::len(waveform) // count]
+    return values
 
 
 # NETLISTS
@@ -144,23 +145,84 @@ def _joined(text):
 
 
 def shorted_core(core_text):
-    """spice/core.spice with core_active's filter coil replaced by a short from CS to TD."""
-    pattern = re.compile(r"^xfilter\s+CS\s+TD\s+filtercoil\s*$", re.IGNORECASE | re.MULTILINE)
-    matches = pattern.findall(core_text)
-    if len(matches) != 1:
-        raise NoiseError(f"expected one filter coil line in core_active, found {len(matches)}")
-    return pattern.sub("rfilter_short CS TD 10m", core_text)
+    """spice/core.spice with core_active's filter coil replaced by a short between its two nodes."""
+    lines = core_text.splitlines()
+    inside = False
+    found = []
+    for number, line in enumerate(lines):
+        tokens = line.split()
+        if not tokens or line.lstrip().startswith("*"):
+            continue
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            inside = len(tokens) > 1 and tokens[1].lower() == "core_active"
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x") and tokens[-1].lower() == "filtercoil":
+            found.append(number)
+    if len(found) != 1:
+        raise NoiseError(f"expected one filter coil in core_active, found {len(found)}")
+    tokens = lines[found[0]].split()
+    if len(tokens) != 4:
+        raise NoiseError(f"filter coil line {lines[found[0]].strip()!r} is not 'name node node filtercoil'")
+    lines[found[0]] = f"rfilter_short {tokens[1]} {tokens[2]} 10m"
+    return "\n".join(lines) + ("\n" if core_text.endswith("\n") else "")
+
+
+def core_resistors(core_text, top="core_active", prefix="r.xdut.xcore."):
+    """Noise paths of every resistor in core_active, and in the core file's subcircuits below it."""
+    subckts = {}
+    name = None
+    for raw in _joined(core_text):
+        tokens = raw.split()
+        if not tokens or raw.lstrip().startswith("*"):
+            continue
+        keyword = tokens[0].lower()
+        if keyword == ".subckt" and len(tokens) > 1:
+            name = tokens[1].lower()
+            subckts[name] = []
+        elif keyword == ".ends":
+            name = None
+        elif name is not None:
+            subckts[name].append(tokens)
+    if top not in subckts:
+        raise NoiseError(f"no subcircuit {top} in the core netlist")
+
+    def walk(subckt, path, depth):
+        if depth > 8:
+            raise NoiseError(f"subcircuit {subckt} nests too deep")
+        found = []
+        for tokens in subckts[subckt]:
+            instance = tokens[0].lower()
+            if instance.startswith("r"):
+                found.append(prefix + path + instance)
+            elif instance.startswith("x"):
+                model = [token for token in tokens[1:] if "=" not in token][-1].lower()
+                if model in subckts:
+                    found += walk(model, path + instance + ".", depth + 1)
+        return found
+
+    return walk(top, "", 0)
 
 
 # DECK
 
+HOLD_HENRY = 1.0  # open at f0 and at the 10 kHz end of the low-frequency sweep, a short at DC
+LOW_SWEEP = "dec 10 10k 10meg"  # offsets of the low-frequency runs; 1 MHz must be one of them
+
+
+def held_nodes(variant):
+    """Source-side nodes that each frozen phase holds at their driven-run waveform."""
+    return ("cs", "td") if variant == "filtered" else ("cs",)
+
+
 def write_deck(point, angles, paths, vdd_v, gates, with_op=True):
-    """One session: .noise (and .op) at every frozen phase, then the 1 MHz runs at balance."""
+    """One session: .noise (and .op) at every frozen phase, then the low-frequency runs at balance."""
     bits = [(point.code >> i) & 1 for i in range(3)] + [(point.band >> i) & 1 for i in range(2)]
     logic = dict(zip(["code0", "code1", "code2", "band0", "band1"], bits))
     half = point.amplitude_v / 2
     gate_p, gate_n = gates
-    phase_list = " ".join(f"{a:.6f}" for a in angles)
+    held = held_values(point.hold, len(angles))
     lines = [
         f"MBARO-tank frozen-phase noise, BAND {point.band}, CODE {point.code}, VTUNE {point.vtune_v} V, "
         f"{point.variant} core",
@@ -199,6 +261,16 @@ def write_deck(point, angles, paths, vdd_v, gates, with_op=True):
         f"vhp tankp 0 {vdd_v}",
         f"vhn tankn 0 {vdd_v}",
         "",
+    ]
+    if held:
+        lines += ["* HELD SOURCE NODES",
+                  "* A DC operating point ignores Ctail, so CS would follow the tank quasi-statically. Each",
+                  "* phase holds these nodes at their driven-run value through a choke that is open in .noise."]
+        for node, values in held.items():
+            lines += [f"lhold_{node} {node} hold_{node} {HOLD_HENRY:g}",
+                      f"vhold_{node} hold_{node} 0 {float(np.mean(values)):.6g}"]
+        lines.append("")
+    lines += [
         "* TANK COIL",
         "* Held at the supply on both sides, so that only its loss noise reaches the output.",
         "xcoil coilp coiln vdd tankcoil",
@@ -221,38 +293,36 @@ def write_deck(point, angles, paths, vdd_v, gates, with_op=True):
         "set filetype=ascii",
         "",
         "* FROZEN PHASES",
-        f"foreach theta {phase_list}",
-        f"  let vp = {vdd_v} + {half} * cos($theta)",
-        f"  let vn = {vdd_v} - {half} * cos($theta)",
-        "  alter vhp dc = $&vp",
-        "  alter vhn dc = $&vn",
     ]
-    if with_op:
-        lines += [
-            "  op",
-            "  write frozen_op_{$theta}.raw vhp#branch vhn#branch",
-            "  destroy all",
-        ]
+    for number, angle in enumerate(angles):
+        lines += [f"* phase {number}, {angle:.6f} rad",
+                  f"alter vhp dc = {vdd_v + half * math.cos(angle):.9g}",
+                  f"alter vhn dc = {vdd_v - half * math.cos(angle):.9g}"]
+        lines += [f"alter vhold_{node} dc = {values[number]:.9g}" for node, values in held.items()]
+        if with_op:
+            lines += ["op", f"write frozen_op_{number}.raw vhp#branch vhn#branch", "destroy all"]
+        lines += [f"noise v(diff) vtune lin 2 {point.f0_hz:.6e} {2 * point.f0_hz:.6e} 1",
+                  "setplot noise1", f"write frozen_{number}.raw", "destroy all"]
     lines += [
-        f"  noise v(diff) vtune lin 2 {point.f0_hz:.6e} {2 * point.f0_hz:.6e} 1",
-        "  setplot noise1",
-        "  write frozen_{$theta}.raw",
-        "  destroy all",
-        "end",
         "",
-        "* BALANCED PAIR AT 1 MHZ",
+        "* BALANCED PAIR AT LOW OFFSETS",
+        "* The held nodes sit at their mean over the cycle, where the tail works while oscillating.",
         f"alter vhp dc = {vdd_v}",
         f"alter vhn dc = {vdd_v}",
     ]
-    for output in ("gate_p", "gate_n", "cm"):
+    lines += [f"alter vhold_{node} dc = {float(np.mean(values)):.9g}" for node, values in held.items()]
+    for output in LOW_OUTPUTS:
         lines += [
-            f"noise v({output}) vtune lin 1 {OFFSET_HZ:.6e} {OFFSET_HZ:.6e} 1",
+            f"noise v({output}) vtune {LOW_SWEEP} 1",
             "setplot noise1",
             f"write low_{output}.raw",
             "destroy all",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+LOW_OUTPUTS = ("gate_p", "gate_n", "cm")
 
 
 # NGSPICE
@@ -262,23 +332,31 @@ LOG_FAILURES = re.compile(r"error|aborted|singular matrix|no convergence|timeste
 
 
 def run_ngspice(deck_path, workdir):
-    """Run one session and return its CPU seconds. Any error line in the log fails the run."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=workdir, capture_output=True,
-                                text=True, timeout=NGSPICE_TIMEOUT_S)
-    except FileNotFoundError:
-        raise NoiseError("ngspice is not on the PATH")
-    except subprocess.TimeoutExpired:
-        raise NoiseError(f"ngspice ran longer than {NGSPICE_TIMEOUT_S} s on {deck_path}")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = result.stdout + result.stderr
-    (Path(workdir) / (Path(deck_path).stem + ".log")).write_text(log)
-    bad = [line for line in log.splitlines() if LOG_FAILURES.search(line)]
-    if result.returncode != 0 or bad:
-        detail = "; ".join(bad[:3]) or f"exit status {result.returncode}"
+    """Run one session and return its own CPU seconds. Any error line in the log fails the run."""
+    log_path = Path(workdir) / (Path(deck_path).stem + ".log")
+    with open(log_path, "w") as log:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=workdir, stdout=log,
+                                       stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise NoiseError("ngspice is not on the PATH")
+        # The watchdog kills a hung session, and wait4 gives this child's own CPU time, which
+        # the process-wide count cannot while two sessions run side by side.
+        watchdog = threading.Timer(NGSPICE_TIMEOUT_S, process.kill)
+        watchdog.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            watchdog.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = log_path.read_text(errors="replace")
+    if process.returncode < 0:
+        raise NoiseError(f"ngspice was stopped after {NGSPICE_TIMEOUT_S} s on {deck_path}")
+    bad = [line for line in text.splitlines() if LOG_FAILURES.search(line)]
+    if process.returncode != 0 or bad:
+        detail = "; ".join(bad[:3]) or f"exit status {process.returncode}"
         raise NoiseError(f"ngspice failed on {deck_path}: {detail}")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return usage.ru_utime + usage.ru_stime
 
 
 def read_raw(path, plotname=None, points=None):
@@ -374,13 +452,23 @@ def frequency_index(vectors, frequency_hz):
     return int(found[0])
 
 
-def phase_noise(vectors, f0_hz):
-    """Pair and whole-circuit power at f0 without the source node, and the source node's at 2f0."""
+def phase_noise(vectors, f0_hz, resistors=()):
+    """Pair and whole-circuit power at f0 without the source node, and the source node's at 2f0.
+
+    Every named resistor must be in the output with some power at f0, and their sum is kept.
+    """
     if "frequency" not in vectors:
         raise NoiseError("the noise output has no frequency vector")
     at_f0 = frequency_index(vectors, f0_hz)
     at_2f0 = frequency_index(vectors, 2 * f0_hz)
     totals = device_powers(vectors)
+    series = 0.0
+    for path in resistors:
+        if path not in totals:
+            raise NoiseError(f"resistor {path} is not in the noise output")
+        if not totals[path][at_f0] > 0:
+            raise NoiseError(f"resistor {path} makes no noise at f0")
+        series += float(totals[path][at_f0])
     source = group_power(totals, lambda path: in_block(path, SOURCE_NODE_BLOCKS))
     if source is None:
         raise NoiseError("no tail devices in the noise output")
@@ -389,19 +477,22 @@ def phase_noise(vectors, f0_hz):
         raise NoiseError("no tank coil in the noise output")
     rest = sum(totals.values()) - source
     return {"f0": float(rest[at_f0]), "source_2f0": float(source[at_2f0]),
-            "source_f0": float(source[at_f0]), "coil": float(coil[at_f0])}
+            "source_f0": float(source[at_f0]), "coil": float(coil[at_f0]), "series_r": series}
 
 
 def low_frequency(vectors, keep=None):
-    """Density at the 1 MHz point, of every device or of those that keep picks."""
+    """Density over the sweep and at 1 MHz, of every device or of those that keep picks."""
+    if "frequency" not in vectors:
+        raise NoiseError("the noise output has no frequency vector")
     at = frequency_index(vectors, OFFSET_HZ)
     totals = device_powers(vectors)
     if keep is None:
-        return float(sum(totals.values())[at]), totals
-    power = group_power(totals, keep)
-    if power is None:
-        raise NoiseError("none of the chosen devices appears in the noise output")
-    return float(power[at]), totals
+        power = sum(totals.values())
+    else:
+        power = group_power(totals, keep)
+        if power is None:
+            raise NoiseError("none of the chosen devices appears in the noise output")
+    return float(power[at]), np.asarray(power, dtype=float), totals
 
 
 # ESTIMATE
@@ -417,7 +508,7 @@ def corner_environment(vdd_v=None, temp_c=None):
     return vdd_v, temp_c
 
 
-def simulate(point, header, netlist, workdir, count=32, vdd_v=None, with_op=True):
+def simulate(point, header, netlist, workdir, count=32, vdd_v=None, with_op=True, core_path=None):
     """Write and run the point's session, and read every phase.
 
     with_op adds a .op at each phase for the holding currents, which only the quasi-static Rp
@@ -431,51 +522,68 @@ def simulate(point, header, netlist, workdir, count=32, vdd_v=None, with_op=True
             raise NoiseError(f"{required}: no such file")
     gates = varactor_gates(Path(netlist).read_text())
 
-    core = ROOT / "spice" / "core.spice"
+    source = Path(core_path) if core_path else ROOT / "spice" / "core.spice"
+    try:
+        core_text = source.read_text()
+    except OSError as error:
+        raise NoiseError(f"{source}: cannot read ({error.strerror})")
+    core = source
     if point.variant == "shorted":
+        core_text = shorted_core(core_text)
+        # Sessions run side by side, so the file is replaced whole, never rewritten in place.
         core = workdir / "core_shorted.spice"
-        core.write_text(shorted_core((ROOT / "spice" / "core.spice").read_text()))
+        if not core.exists() or core.read_text() != core_text:
+            partial = workdir / f"core_shorted.{threading.get_ident()}.tmp"
+            partial.write_text(core_text)
+            os.replace(partial, core)
     elif point.variant != "filtered":
         raise NoiseError(f"unknown circuit variant {point.variant!r}")
+    resistors = core_resistors(core_text)
 
-    stem = f"frozen_b{point.band}_c{point.code}_v{point.vtune_v:g}_{point.variant}"
+    if point.hold is not None:
+        missing = [node for node in held_nodes(point.variant) if node not in point.hold]
+        if missing:
+            raise NoiseError(f"no driven-run waveform for {', '.join(missing)}")
+        point = replace(point, hold={node: point.hold[node] for node in held_nodes(point.variant)})
+
+    stem = f"frozen_b{point.band}_c{point.code}_v{point.vtune_v:g}_{point.variant}_{count}"
     rundir = workdir / stem
     rundir.mkdir(exist_ok=True)
     for stale in rundir.glob("*.raw"):
         stale.unlink()
-    angles = half_cycle(count)
+    angles = cycle(count)
     paths = {"header": Path(header).resolve(), "netlist": Path(netlist).resolve(), "core": core.resolve()}
     deck = rundir / f"{stem}.sp"
     deck.write_text(write_deck(point, angles, paths, vdd_v, gates, with_op))
     cpu_s = run_ngspice(deck, rundir)
 
     phases = []
-    for angle in angles:
-        name = f"{angle:.6f}"
-        noise = read_raw(rundir / f"frozen_{name}.raw", "Noise Spectral Density Curves", 2)
-        phase = dict(phase_noise(noise, point.f0_hz), angle=angle, i_diff=None)
+    for number, angle in enumerate(angles):
+        noise = read_raw(rundir / f"frozen_{number}.raw", "Noise Spectral Density Curves", 2)
+        phase = dict(phase_noise(noise, point.f0_hz, resistors), angle=angle, i_diff=None)
         if with_op:
-            dc = read_raw(rundir / f"frozen_op_{name}.raw", "Operating Point", 1)
+            dc = read_raw(rundir / f"frozen_op_{number}.raw", "Operating Point", 1)
             try:
                 phase["i_diff"] = (float(dc["i(vhp)"][0]) - float(dc["i(vhn)"][0])) / 2
             except KeyError:
-                raise NoiseError(f"frozen_op_{name}.raw lacks the holding sources' currents")
+                raise NoiseError(f"frozen_op_{number}.raw lacks the holding sources' currents")
         phases.append(phase)
 
     low = {}
-    for output in ("gate_p", "gate_n", "cm"):
-        low[output] = read_raw(rundir / f"low_{output}.raw", "Noise Spectral Density Curves", 1)
-    return {"angles": angles, "phases": phases, "low": low, "cpu_s": cpu_s, "gates": gates}
+    for output in LOW_OUTPUTS:
+        low[output] = read_raw(rundir / f"low_{output}.raw", "Noise Spectral Density Curves")
+    return {"angles": angles, "phases": phases, "low": low, "cpu_s": cpu_s, "gates": gates,
+            "resistors": resistors, "held": sorted(point.hold or {})}
 
 
 def noise_factors(angles, phases, rp_ohm, temp_k, step=1):
-    """F of the pair and whole circuit at f0, and of the tail at 2f0, on every step-th half-grid angle."""
+    """F of each density over the cycle on every step-th angle: the pair and whole circuit at f0,
+    the tail at 2f0, and the core's own resistors at f0."""
     chosen = slice(None, None, step)
-    half = angles[chosen]
     factors = {}
-    for key in ("f0", "source_2f0", "source_f0", "coil"):
-        full_angles, densities = full_cycle(half, [phase[key] for phase in phases[chosen]])
-        factors[key] = leeson.noise_factor(full_angles, densities, rp_ohm, temp_k)
+    for key in ("f0", "source_2f0", "source_f0", "coil", "series_r"):
+        densities = [phase[key] for phase in phases[chosen]]
+        factors[key] = leeson.noise_factor(np.asarray(angles[chosen]), densities, rp_ohm, temp_k)
     return factors
 
 
@@ -487,9 +595,10 @@ def quasi_static_rp(angles, phases, amplitude_v):
     """
     if any(phase["i_diff"] is None for phase in phases):
         raise NoiseError("the quasi-static Rp needs the .op at every phase")
-    full_angles, currents = full_cycle(angles, [phase["i_diff"] for phase in phases])
-    weights = leeson.periodic_weights(full_angles)
-    fundamental = 2 * float(np.sum(weights * currents * np.cos(full_angles)))
+    angles = np.asarray(angles, dtype=float)
+    currents = np.array([phase["i_diff"] for phase in phases])
+    weights = leeson.periodic_weights(angles)
+    fundamental = 2 * float(np.sum(weights * currents * np.cos(angles)))
     if fundamental <= 0:
         raise NoiseError(f"the frozen pair returns no energy to the tank (I1 = {fundamental:.3e} A)")
     return amplitude_v / fundamental
@@ -499,7 +608,7 @@ def evaluate(run, point, tank, temp_c):
     """Every term of the Leeson estimate from a simulated point. tank.rp_ohm None takes A / I1."""
     temp_k = leeson.kelvin(temp_c)
     angles, phases = run["angles"], run["phases"]
-    count = 2 * (len(angles) - 1)
+    count = len(angles)
 
     rp_ohm = quasi_static_rp(angles, phases, point.amplitude_v) if tank.rp_ohm is None else tank.rp_ohm
     power_w = leeson.signal_power_w(point.amplitude_v, rp_ohm)
@@ -512,13 +621,16 @@ def evaluate(run, point, tank, temp_c):
             convergence[phases_per_cycle] = factors["f0"] + factors["source_2f0"]
     factors = noise_factors(angles, phases, rp_ohm, temp_k)
 
-    gate_p, gate_p_devices = low_frequency(run["low"]["gate_p"])
-    gate_n, gate_n_devices = low_frequency(run["low"]["gate_n"])
+    gate_p, gate_p_spectrum, gate_p_devices = low_frequency(run["low"]["gate_p"])
+    gate_n, gate_n_spectrum, gate_n_devices = low_frequency(run["low"]["gate_n"])
     for side, devices in (("TANKP", gate_p_devices), ("TANKN", gate_n_devices)):
         resistor = group_power(devices, lambda path: in_block(path, ("xvaractor",)) and path.startswith("r."))
-        if resistor is None or not resistor[0] > 0:
+        if resistor is None or not np.all(resistor > 0):
             raise NoiseError(f"the varactor bias resistor on the {side} gate makes no noise in .noise")
-    tail, _ = low_frequency(run["low"]["cm"], lambda path: in_block(path, ("xtail",)))
+    tail, tail_spectrum, _ = low_frequency(run["low"]["cm"], lambda path: in_block(path, ("xtail",)))
+    offsets = [run["low"][output]["frequency"] for output in LOW_OUTPUTS]
+    if any(len(offset) != len(offsets[0]) or not np.allclose(offset, offsets[0], rtol=1e-9) for offset in offsets):
+        raise NoiseError("the low-frequency runs have different offsets")
 
     pair_ratio = leeson_unit * factors["f0"]
     tail_ratio = leeson_unit * factors["source_2f0"]
@@ -533,6 +645,7 @@ def evaluate(run, point, tank, temp_c):
         "f_tail": factors["source_2f0"],
         "f_total": factors["f0"] + factors["source_2f0"],
         "f_tail_at_f0": factors["source_f0"],  # for comparison only, not in the total
+        "f_series_r": factors["series_r"],  # part of f_pair
         "f_by_phases": convergence,
         "rp_coil_ohm": four_kt / phases[0]["coil"],
         "pn_pair_dbc": leeson.dbc(pair_ratio),
@@ -546,26 +659,58 @@ def evaluate(run, point, tank, temp_c):
         "gate_n_ohm": gate_n / four_kt,
         "tail_pa_per_rthz": math.sqrt(tail) * 1e12,
         "cpu_s": run["cpu_s"],
+        "spectra": {"offsets_hz": [float(value) for value in offsets[0]],
+                    "gate_p_v2_per_hz": [float(value) for value in gate_p_spectrum],
+                    "gate_n_v2_per_hz": [float(value) for value in gate_n_spectrum],
+                    "tail_a2_per_hz": [float(value) for value in tail_spectrum]},
     }
 
 
-def estimate(point, tank, header, netlist, workdir, count=32, vdd_v=None, temp_c=None):
+def estimate(point, tank, header, netlist, workdir, count=32, vdd_v=None, temp_c=None, core_path=None):
     """Every term of the Leeson estimate at one operating point, from one ngspice session."""
     vdd_v, temp_c = corner_environment(vdd_v, temp_c)
-    run = simulate(point, header, netlist, workdir, count, vdd_v, with_op=tank.rp_ohm is None)
+    run = simulate(point, header, netlist, workdir, count, vdd_v, with_op=tank.rp_ohm is None, core_path=core_path)
     return evaluate(run, point, tank, temp_c)
 
 
-def filter_gain_db(filtered, shorted):
-    """Phase noise with the filter shorted less that with it, at the same point and tank."""
-    return shorted["pn_1mhz_dbc"] - filtered["pn_1mhz_dbc"]
+# FILTER BENEFIT
+
+def filter_benefit(filtered, shorted, key="pn_1mhz_dbc"):
+    """The shorted core's worst phase noise less the filtered core's, over one point set.
+
+    Both lists hold a result for each point in the same order, each with its point's band,
+    code and VTUNE. Also the least benefit of any point, and the benefit in each band taken
+    from each core's worst of that band.
+    """
+    if not filtered or len(filtered) != len(shorted):
+        raise NoiseError(f"{len(filtered)} filtered and {len(shorted)} shorted results")
+    places = []
+    for one, other in zip(filtered, shorted):
+        try:
+            place = tuple(one["point"][name] for name in ("band", "code", "vtune"))
+            if tuple(other["point"][name] for name in ("band", "code", "vtune")) != place:
+                raise NoiseError(f"the shorted core's point {other['point']} is not the filtered core's {place}")
+            values = (one[key], other[key])
+        except (KeyError, TypeError):
+            raise NoiseError(f"a result lacks its point or {key}")
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+            raise NoiseError(f"{key} is not a finite number at {place}")
+        places.append(place)
+    benefits = [other[key] - one[key] for one, other in zip(filtered, shorted)]
+    least = int(np.argmin(benefits))
+    bands = {}
+    for band in sorted({place[0] for place in places}):
+        chosen = [number for number, place in enumerate(places) if place[0] == band]
+        bands[band] = max(shorted[number][key] for number in chosen) - max(filtered[number][key] for number in chosen)
+    return {"gain_db": max(result[key] for result in shorted) - max(result[key] for result in filtered),
+            "benefits_db": benefits, "least_db": benefits[least], "least_index": least, "bands_db": bands}
 
 
 # COMMAND LINE
 
 def _figures(prefix, result):
     lines = [f"{prefix}{key} = {value:.6g}" for key, value in result.items()
-             if key not in ("f_by_phases",) and math.isfinite(value)]
+             if key not in ("f_by_phases", "spectra") and math.isfinite(value)]
     lines += [f"{prefix}f_total_{count}_phases = {value:.6g}" for count, value in result["f_by_phases"].items()]
     return lines
 
@@ -616,12 +761,16 @@ def main(argv=None):
         print(f"Rough inputs, not from the model: {arguments.estimated.replace(',', ', ')}")
     if rp_ohm is None:
         print("Rp is A / I1 of the frozen pair's DC currents, and QL follows from it")
+    print("CS and TD are not held at a driven-run waveform, so they follow the tank quasi-statically")
     for line in _figures("", results["filtered"]):
         print(line)
     if "shorted" in results:
         for line in _figures("shorted_", results["shorted"]):
             print(line)
-        print(f"filter_gain_db = {filter_gain_db(results['filtered'], results['shorted']):.6g}")
+        place = {"band": point.band, "code": point.code, "vtune": point.vtune_v}
+        benefit = filter_benefit([dict(results["filtered"], point=place)], [dict(results["shorted"], point=place)])
+        print("The shorted core keeps the filtered core's amplitude, f0 and tank here")
+        print(f"filter_gain_db = {benefit['gain_db']:.6g}")
         leeson_gain = 10 * math.log10(results["shorted"]["f_total"] / results["filtered"]["f_total"])
         print(f"filter_gain_leeson_db = {leeson_gain:.6g}")
     return 0

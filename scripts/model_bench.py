@@ -153,6 +153,25 @@ def admittance(t, v, i, f, periods):
     return fundamental(t, i, f, start, stop) / voltage
 
 
+def phase_waveform(t, tank, x, f, periods, count=32):
+    """x at the tank's phases 2 pi k / count, averaged over the last whole periods.
+
+    The phase is that of the tank's fundamental, taken as A cos(theta), as the frozen
+    phases hold the tank.
+    """
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if x.shape != t.shape or not np.all(np.isfinite(x)):
+        raise MeasureError("the waveform must be finite and as long as its time")
+    stop = t[-1]
+    start = stop - periods / f
+    phase = np.angle(fundamental(t, tank, f, start, stop))
+    angles = 2 * math.pi * np.arange(count) / count
+    offsets = np.mod(angles - phase, 2 * math.pi) / (2 * math.pi * f)
+    times = start + offsets[:, None] + np.arange(periods)[None, :] / f
+    return np.interp(np.minimum(times, stop), t, x).mean(axis=1)
+
+
 def trap_factor(f, step):
     """Ratio of the trapezoidal rule's capacitive admittance to the exact one at a fixed step."""
     x = math.pi * f * step
@@ -216,13 +235,13 @@ def bits(value, count):
     return [(value >> number) & 1 for number in range(count)]
 
 
-def deck_head(title, header, netlist, root):
+def deck_head(title, header, netlist, root, core=None):
     return "\n".join([
         title,
         f".include {header}",
         f".include {netlist}",
         f".include {root}/spice/coils.spice",
-        f".include {root}/spice/core.spice",
+        f".include {core or os.path.join(root, 'spice/core.spice')}",
         f".include {root}/spice/mbaro_tank.spice",
         "",
     ])
@@ -291,7 +310,10 @@ def table_points():
     return points
 
 
-def table_deck(head, vdd, coil, points, prefix="point"):
+TABLE_VECTORS = "v(tankp) v(tankn) i(vp) i(vn) v(td) v(det) v(dref) v(cs)"
+
+
+def table_deck(head, vdd, coil, points, prefix="point", periods=PERIODS):
     lines = [head, macro_sources(vdd),
              "xdut vdd 0 vtune band0 band1 code0 code1 code2 en iref vb vref outp outn det dref flag",
              "+ tankp tankn cs td mbaro_active",
@@ -302,7 +324,7 @@ def table_deck(head, vdd, coil, points, prefix="point"):
              "",
              ".control",
              "set num_threads=1",
-             "save v(tankp) v(tankn) i(vp) i(vn) v(td) v(det) v(dref)",
+             f"save {TABLE_VECTORS}",
              ""]
     l_coil, r_coil = coil["l_diff"], coil["r_diff"]
     for number, point in enumerate(points):
@@ -315,8 +337,8 @@ def table_deck(head, vdd, coil, points, prefix="point"):
             "ac lin 1 2.4e9 2.4e9",
             "let c_small = imag((i(vn) - i(vp)) / 2) / (2 * pi * 2.4e9)",
             f"let f_drive = sqrt(1 / ({l_coil:.6e} * c_small) - ({r_coil:.6e} / {l_coil:.6e})^2) / (2 * pi)",
-            f"let t_stop = (ceil({SETTLE:g} * f_drive) + {PERIODS}) / f_drive",
-            f"let t_start = t_stop - {PERIODS + 1} / f_drive",
+            f"let t_stop = (ceil({SETTLE:g} * f_drive) + {periods}) / f_drive",
+            f"let t_start = t_stop - {periods + 1} / f_drive",
             "set f_drive = $&f_drive",
             "set t_stop = $&t_stop",
             "set t_start = $&t_start",
@@ -325,7 +347,7 @@ def table_deck(head, vdd, coil, points, prefix="point"):
             f"alter @vn[sin] = [ {vdd} {-half:.6g} $f_drive ]",
             f"tran {STEP:g} $t_stop $t_start {STEP:g}",
             f"echo drive_hz_{number} = $f_drive",
-            f"wrdata {prefix}_{number}.txt v(tankp) v(tankn) i(vp) i(vn) v(td) v(det) v(dref)",
+            f"wrdata {prefix}_{number}.txt {TABLE_VECTORS}",
             "destroy all",
             ""]
     lines += [".endc", ".end", ""]
@@ -528,18 +550,18 @@ def run_ngspice(directory, name, deck):
 
 # ANALYSIS OF THE RUNS
 
-def analyse_table(directory, points, log, coil, prefix="point"):
+def analyse_table(directory, points, log, coil, prefix="point", waveforms=False, periods=PERIODS):
     drives = read_log_figures(log, [f"drive_hz_{number}" for number in range(len(points))])
     for number, point in enumerate(points):
         data = read_wrdata(os.path.join(directory, f"{prefix}_{number}.txt"))
-        if data.shape[1] != 14:
-            raise BenchError(f"{prefix}_{number}.txt: {data.shape[1]} columns, expected 14")
+        if data.shape[1] != 16:
+            raise BenchError(f"{prefix}_{number}.txt: {data.shape[1]} columns, expected 16")
         t, tankp = column(data, 1)
         tankn = column(data, 2)[1]
         current = (column(data, 4)[1] - column(data, 3)[1]) / 2
         f = drives[f"drive_hz_{number}"]
-        y = admittance(t, tankp - tankn, current, f, PERIODS)
-        window = t >= t[-1] - PERIODS / f
+        y = admittance(t, tankp - tankn, current, f, periods)
+        window = t >= t[-1] - periods / f
         point["drive_hz"] = f
         point["g_meas"] = y.real
         point["c"] = y.imag / (2 * math.pi * f) / trap_factor(f, STEP)
@@ -548,6 +570,9 @@ def analyse_table(directory, points, log, coil, prefix="point"):
         point["det_minus_dref_v"] = float(np.mean(column(data, 6)[1][window] - column(data, 7)[1][window]))
         point["pair_dc_a"] = float(-np.mean(column(data, 3)[1][window] + column(data, 4)[1][window]))
         point["g_coil"] = coil_conductance(coil, point["f0_hz"])
+        if waveforms:
+            for name, index in (("td", 5), ("cs", 8)):
+                point[f"{name}_wave"] = list(phase_waveform(t, tankp - tankn, column(data, index)[1], f, periods))
 
 
 def coil_conductance(coil, f):
@@ -636,6 +661,156 @@ def block_parameters(directory, head, header, netlist, vdd, coil, points):
                         "threshold_offset": threshold_offset, "blocks": blocks}
 
 
+# PHASE NOISE
+
+CORES = ("filtered", "shorted")
+PHASES = {"filtered": 32, "shorted": 16}
+DRIVE_ROUNDS = 6              # rounds of drives before a code without a bracket stops the bench
+PN_PERIODS = 4                # periods of each phase-noise drive after it settles
+# The shorted core's first drives span its prediction to 1.3 times it, since the model holds only
+# the filtered core and the shorted one swings about a quarter larger.
+SPREAD = {"filtered": 1.0, "shorted": 1.3}
+CONVERGED = 0.05              # largest relative change of F from 16 to 32 phases for the shorted core
+
+
+def run_drives(directory, heads, vdd, coil, batches, prefix):
+    """Each core's batch of driven runs, in sessions of at most half the round, longest first,
+    so that neither of the two ngspice idles long."""
+    total = sum(len(runs) for runs in batches.values())
+    size = max(8, -(-total // 2))
+    sessions = []
+    for core, runs in batches.items():
+        for number, first in enumerate(range(0, len(runs), size)):
+            sessions.append((core, f"{prefix}_{core}{number}", runs[first:first + size]))
+    sessions.sort(key=lambda session: -len(session[2]))
+
+    def one(session):
+        core, name, runs = session
+        job = start_ngspice(directory, name, table_deck(heads[core], vdd, coil, runs, name, PN_PERIODS))
+        analyse_table(directory, runs, finish_ngspice(directory, job), coil, name, True, PN_PERIODS)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        list(pool.map(one, sessions))
+
+
+def drive(point, number, code, amplitude, vtune=None):
+    return {"judged": number, "band": point["band"], "code": code, "vtune": point["vtune"] if vtune is None else vtune,
+            "amplitude": amplitude, "level": "pn"}
+
+
+def driven_points(directory, heads, vdd, coil, judged, predict, i_tail, gm):
+    """Each core's operating point for every judged point's code and its neighbour, and driven Kv.
+
+    The filtered core's drives start on the grid around a prediction from the model's table,
+    which holds that core, and the shorted core's at the prediction and well above it. Drives
+    are added round by round until adjacent drives bracket each operating amplitude, and a
+    judged point's two Kv runs follow at its own amplitude as soon as that is known.
+    """
+    keys = [(number, code) for number, point in enumerate(judged)
+            for code in (point["code"], model_noise.NEIGHBOUR[point["code"]])]
+    runs = {core: {key: [] for key in keys} for core in heads}
+    tuning = {core: {} for core in heads}
+    pending = {core: [drive(judged[number], number, code, amplitude) for number, code in keys
+                      for amplitude in model_noise.first_drives(predict(judged[number], code), SPREAD[core])]
+               for core in heads}
+    for number in range(DRIVE_ROUNDS):
+        if not any(pending.values()):
+            break
+        run_drives(directory, heads, vdd, coil, pending, f"pn{number}")
+        for core, batch in pending.items():
+            for run in batch:
+                if run["level"] == "kv":
+                    tuning[core].setdefault(run["judged"], []).append(run)
+                else:
+                    runs[core][run["judged"], run["code"]].append(run)
+
+        pending = {}
+        for core in heads:
+            pending[core] = []
+            for key, found in runs[core].items():
+                more = model_noise.next_drives(found)
+                pending[core] += [drive(judged[key[0]], key[0], key[1], amplitude) for amplitude in more]
+                if not more and key[1] == judged[key[0]]["code"] and key[0] not in tuning[core]:
+                    amplitude = round(model_noise.operating_amplitude(found)[0], 6)
+                    tuning[core][key[0]] = []
+                    pending[core] += [dict(drive(judged[key[0]], key[0], key[1], amplitude, vtune), level="kv")
+                                      for vtune in model_noise.tuning_steps(judged[key[0]]["vtune"])]
+
+    states = {}
+    for core in heads:
+        for key, found in runs[core].items():
+            point = judged[key[0]]
+            try:
+                states[core, key] = model_noise.operating_point(found, coil, i_tail[key[1]], gm[key[1]],
+                                                                pair_conductance, resonance)
+                if key[1] == point["code"]:
+                    pair = tuning[core].get(key[0], [])
+                    states[core, key]["kv_hz_per_v"] = model_noise.driven_kv(pair, coil, resonance)
+                    states[core, key]["kv_vtunes_v"] = [run["vtune"] for run in pair]
+                    states[core, key]["hold"] = {name: list(np.mean([run[f"{name}_wave"] for run in pair], axis=0))
+                                                 for name in ("cs", "td")}
+            except model_noise.NoiseBenchError as error:
+                raise BenchError(f"{core} core, BAND {point['band']}, CODE {key[1]}, VTUNE {point['vtune']:g} V: "
+                                 f"{error}")
+            states[core, key]["drives_v"] = sorted(run["amplitude"] for run in found)
+    return states
+
+
+def judged_states(core, judged, states, table, axes, i_tail):
+    """Every judged point's tank, gains and held waveforms for one core."""
+    found = []
+    for number, point in enumerate(judged):
+        code, neighbour = point["code"], model_noise.NEIGHBOUR[point["code"]]
+        state = dict(point, **states[core, (number, code)])
+        other = states[core, (number, neighbour)]
+        state["neighbour"] = {"code": neighbour, "amplitude_v": other["amplitude_v"], "f0_hz": other["f0_hz"],
+                              "drive_low_v": other["drive_low_v"], "drive_high_v": other["drive_high_v"]}
+        state["dfdi_hz_per_a"] = model_noise.current_gain(state["f0_hz"], other["f0_hz"], i_tail[code],
+                                                          i_tail[neighbour])
+        state["kv_table_hz_per_v"] = model_noise.tuning_gain(table, point["band"], state["amplitude_v"],
+                                                             point["vtune"], state["f0_hz"], axes, interpolate_row)
+        found.append(state)
+    return found
+
+
+def noise_estimates(jobs, header, netlist, workdir, vdd, core_path):
+    """Frozen-phase estimates of (core, point, phase count) jobs, two sessions at a time."""
+    def one(job):
+        core, point, count = job
+        estimate = frozen_noise.estimate(
+            frozen_noise.Point(point["band"], point["code"], point["vtune"], point["amplitude_v"], point["f0_hz"],
+                               core, point["hold"]),
+            frozen_noise.Tank(point["rp_ohm"], point["ql"], point["kv_hz_per_v"], point["dfdi_hz_per_a"]),
+            header, netlist, workdir, count=count, vdd_v=vdd, core_path=core_path)
+        return dict(estimate, point=point, phases=count)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return list(pool.map(one, jobs))
+
+
+TERMS = ("pn_pair_dbc", "pn_tail_dbc", "pn_varactor_fm_dbc", "pn_tail_fm_dbc")
+
+
+def point_line(result):
+    point, neighbour = result["point"], result["point"]["neighbour"]
+    return (f"A {point['amplitude_v']:.3f} ({point['drive_low_v']:.2f} to {point['drive_high_v']:.2f}), "
+            f"CODE {neighbour['code']} A {neighbour['amplitude_v']:.3f} ({neighbour['drive_low_v']:.2f} to "
+            f"{neighbour['drive_high_v']:.2f}), Kv {point['kv_hz_per_v'] / 1e6:.0f} "
+            f"({point['kv_table_hz_per_v'] / 1e6:.0f}), df/dI {point['dfdi_hz_per_a'] / 1e9:.2f}, "
+            + ", ".join(f"{result[term]:.1f}" for term in TERMS) + f", total {result['pn_1mhz_dbc']:.2f}")
+
+
+def place(point):
+    return f"BAND {point['band']}, CODE {point['code']}, VTUNE {point['vtune']:g} V"
+
+
+def record(result):
+    """A phase-noise result for model_params.json, without its spectra and hold waveforms."""
+    point = {key: value for key, value in result["point"].items() if key != "hold"}
+    return dict({key: value for key, value in result.items() if key not in ("spectra", "point", "f_by_phases")},
+                point=point, f_by_phases={str(count): value for count, value in result["f_by_phases"].items()})
+
+
 def signoff_environment():
     """Run folder, header, netlist, supply and corner that signoff gives a command bench."""
     try:
@@ -664,14 +839,24 @@ def main():
                          header, netlist, root)
         points = table_points()
 
-        # transistor table and oscillating transistor runs side by side
-        table_job = start_ngspice(directory, "table", table_deck(head, vdd, coil, points))
+        # Transistor table in two parts beside the oscillating transistor runs, which take about
+        # as long as a third of the table, so that the two ngspice end together
         oscillator_head = head.replace("driven admittance of the macro without its coil",
                                        "oscillating macro at the check points")
-        oscillator_job = start_ngspice(directory, "transistor", transistor_oscillator_deck(oscillator_head, vdd))
-        table_log = finish_ngspice(directory, table_job)
-        finish_ngspice(directory, oscillator_job)
-        analyse_table(directory, points, table_log, coil)
+        split = 2 * len(points) // 3
+
+        def table_part(part):
+            name, chosen = part
+            analyse_table(directory, chosen, run_ngspice(directory, name, table_deck(head, vdd, coil, chosen, name)),
+                          coil, name)
+
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            first = pool.submit(table_part, ("table", points[:split]))
+            oscillator = pool.submit(run_ngspice, directory, "transistor",
+                                     transistor_oscillator_deck(oscillator_head, vdd))
+            second = pool.submit(table_part, ("table_rest", points[split:]))
+            for job in (first, oscillator, second):
+                job.result()
 
         parameters, blocks_fit = block_parameters(directory, head, header, netlist, vdd, coil, points)
         i_tail, gm = blocks_fit["i_tail"], blocks_fit["gm"]
@@ -689,53 +874,54 @@ def main():
         speed = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / (speed_stop * 1e6)
 
         # PHASE NOISE
-        # Driven runs give each judged point's amplitude, f0, Rp and QL at its code and at the
-        # next code, for df/dI; Kv comes from the table's slope at that amplitude.
+        # Each core gets its own operating points at the same judged points: the amplitude of
+        # each code from drives around it, f0, Rp and QL there, df/dI against the next code,
+        # and Kv and the source nodes' waveforms from two runs 10 mV apart at that amplitude.
         axes = (VTUNE_FIRST, VTUNE_STEP, a_low, a_high)
         judged = model_noise.judged_points(points, axes, interpolate_row)
-        drives = model_noise.drive_points(judged)
-        half = len(drives) // 2
-        pn_head = head.replace("driven admittance of the macro without its coil",
-                               "driven admittance at the phase-noise points")
-        sessions = [("pna", drives[:half]), ("pnb", drives[half:])]
-        jobs = [start_ngspice(directory, prefix, table_deck(pn_head, vdd, coil, runs, prefix))
-                for prefix, runs in sessions]
-        for (prefix, runs), job in zip(sessions, jobs):
-            analyse_table(directory, runs, finish_ngspice(directory, job), coil, prefix)
+        shorted_core = os.path.join(directory, "core_shorted.spice")
+        core_path = os.path.join(root, "spice/core.spice")
+        with open(core_path) as handle:
+            core_text = handle.read()
+        with open(shorted_core, "w") as handle:
+            handle.write(frozen_noise.shorted_core(core_text))
+        title = "driven admittance of the macro without its coil"
+        heads = {"filtered": head.replace(title, "driven admittance at the phase-noise points"),
+                 "shorted": deck_head("MBARO-tank model bench: driven admittance of the core with its filter shorted",
+                                      header, netlist, root, shorted_core)}
 
-        for number, point in enumerate(judged):
-            code, neighbour = point["code"], model_noise.NEIGHBOUR[point["code"]]
-            own = [run for run in drives if run["judged"] == number and run["code"] == code]
-            other = [run for run in drives if run["judged"] == number and run["code"] == neighbour]
-            state = model_noise.operating_point(own, coil, i_tail[code], gm[code], pair_conductance, resonance)
-            next_state = model_noise.operating_point(other, coil, i_tail[neighbour], gm[neighbour],
-                                                     pair_conductance, resonance)
-            state["dfdi_hz_per_a"] = model_noise.current_gain(state["f0_hz"], next_state["f0_hz"],
-                                                              i_tail[code], i_tail[neighbour])
-            state["kv_hz_per_v"] = model_noise.tuning_gain(points, point["band"], state["amplitude_v"],
-                                                           point["vtune"], state["f0_hz"], axes, interpolate_row)
-            point.update(state)
+        def predict(point, code):
+            def net(amplitude):
+                c = model_noise.capacitance(points, point["band"], amplitude, point["vtune"], axes, interpolate_row)
+                g = model_noise.capacitance(points, point["band"], amplitude, point["vtune"], axes, interpolate_row,
+                                            key="g")
+                f = resonance(coil["l_diff"], coil["r_diff"], c)
+                return g + coil_conductance(coil, f) + pair_conductance(amplitude, i_tail[code], gm[code])
+            return model_noise.predicted_amplitude(net)
 
-        def noise_run(point, variant="filtered"):
-            estimate = frozen_noise.estimate(
-                frozen_noise.Point(point["band"], point["code"], point["vtune"], point["amplitude_v"],
-                                   point["f0_hz"], variant),
-                frozen_noise.Tank(point["rp_ohm"], point["ql"], point["kv_hz_per_v"], point["dfdi_hz_per_a"]),
-                header, netlist, os.path.join(directory, "noise"), vdd_v=vdd)
-            return dict(estimate, point=point)
+        states = driven_points(directory, heads, vdd, coil, judged, predict, i_tail, gm)
+        cores = {core: judged_states(core, judged, states, points, axes, i_tail) for core in CORES}
 
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            noise = list(pool.map(noise_run, judged))
-        worst_noise = leeson.worst(noise)
+        workdir = os.path.join(directory, "noise")
+        jobs = [(core, cores[core][number], PHASES[core]) for number in range(len(judged)) for core in CORES]
+        results = noise_estimates(jobs, header, netlist, workdir, vdd, core_path)
+        noise = {core: results[index::len(CORES)] for index, core in enumerate(CORES)}
 
-        # The filter shorted at the worst point and at both ends of the band plan
-        compared = [worst_noise["point"]] + [point for point in judged if point["vtune"] == 0.8 and not point["steepest"]
-                                             and (point["band"], point["code"]) in ((0, 7), (3, 0))
-                                             and point is not worst_noise["point"]]
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            shorted = list(pool.map(lambda point: noise_run(point, "shorted"), compared))
-        filtered = {id(result["point"]): result for result in noise}
-        gains = [frozen_noise.filter_gain_db(filtered[id(result["point"])], result) for result in shorted]
+        # The shorted core's worst point once more at 32 phases, to show that 16 suffice there.
+        # If they do not, every shorted point is run again at 32.
+        worst_shorted = leeson.worst(noise["shorted"])
+        number = noise["shorted"].index(worst_shorted)
+        [check] = noise_estimates([("shorted", worst_shorted["point"], PHASES["filtered"])], header, netlist,
+                                  workdir, vdd, core_path)
+        f_shorted = {PHASES["shorted"]: worst_shorted["f_total"], PHASES["filtered"]: check["f_total"]}
+        noise["shorted"][number] = check
+        rerun = abs(f_shorted[PHASES["shorted"]] / f_shorted[PHASES["filtered"]] - 1) > CONVERGED
+        if rerun:
+            noise["shorted"] = noise_estimates([("shorted", point, PHASES["filtered"]) for point in cores["shorted"]],
+                                               header, netlist, workdir, vdd, core_path)
+        worst_noise = leeson.worst(noise["filtered"])
+        worst_shorted = leeson.worst(noise["shorted"])
+        benefit = frozen_noise.filter_benefit(noise["filtered"], noise["shorted"])
 
         transistor = analyse_oscillation(directory, "transistor", len(CHECK_POINTS))
         model = analyse_oscillation(directory, "model", len(CHECK_POINTS))
@@ -750,8 +936,13 @@ def main():
                                       "comparator_offset_v": blocks["comparator_offset"],
                                       "comparator_gain": blocks["comparator_gain"]},
                        "table": points,
-                       "phase_noise": [{key: value for key, value in result.items() if key != "f_by_phases"}
-                                       for result in noise],
+                       "phase_noise": {core: [record(result) for result in noise[core]] for core in CORES},
+                       "filter": dict(benefit, shorted_phases=PHASES["filtered"] if rerun else PHASES["shorted"],
+                                      f_shorted_worst_by_phases={str(count): value
+                                                                 for count, value in f_shorted.items()}),
+                       "noise_spectra": dict(worst_noise["spectra"], point=record(worst_noise)["point"],
+                                             offset_hz=frozen_noise.OFFSET_HZ,
+                                             **{key: worst_noise[key] for key in TERMS + ("pn_1mhz_dbc",)}),
                        "check_points": [{"band": band, "code": code, "vtune": vtune, "transistor": t, "model": m}
                                         for (band, code, vtune), t, m in zip(CHECK_POINTS, transistor, model)]},
                       handle, indent=1)
@@ -777,35 +968,64 @@ def main():
     print(f"flag_offset_mv = {flag_offset * 1e3:.2f}")
     print(f"model_cpu_s_per_us = {speed:.3f}")
 
-    print("# Phase noise: a Leeson estimate from .noise at 32 frozen phases of the cycle, because")
-    print("# ngspice has no periodic noise analysis. Tank from driven runs, Kv from the table's slope.")
-    for number, result in enumerate(noise):
-        point = result["point"]
-        print(f"# pn point {number}: BAND {point['band']}, CODE {point['code']}, VTUNE {point['vtune']:g} V"
-              + (" (steepest tuning)" if point["steepest"] else ""))
-        print(f"pn_dbc_{number} = {result['pn_1mhz_dbc']:.2f}")
+    print("# Phase noise: a Leeson estimate from .noise at frozen phases of the cycle, because ngspice has")
+    print("# no periodic noise analysis. Each core (filtered, and with its filter coil shorted) has its own")
+    print("# operating points from its own driven runs. Amplitude A in V with the drives that bracket it,")
+    print("# Kv in MHz/V from driven runs 10 mV apart with the table's value in brackets, df/dI in GHz/A,")
+    print("# terms in dBc/Hz at 1 MHz: pair (Leeson), tail at 2f0, varactor FM, tail FM.")
+    for number, (one, other) in enumerate(zip(noise["filtered"], noise["shorted"])):
+        print(f"# pn point {number}: {place(one['point'])}" + (" (steepest tuning)" if one["point"]["steepest"] else ""))
+        for core, result in (("filtered", one), ("shorted", other)):
+            print(f"#   {core}: {point_line(result)}")
+        print(f"pn_dbc_{number} = {one['pn_1mhz_dbc']:.2f}")
+        print(f"pn_shorted_dbc_{number} = {other['pn_1mhz_dbc']:.2f}")
+
     point = worst_noise["point"]
-    print(f"# worst point: BAND {point['band']}, CODE {point['code']}, VTUNE {point['vtune']:g} V")
+    print(f"# worst point: {place(point)}")
     print(f"pn_amplitude_v = {point['amplitude_v']:.4f}")
+    print(f"pn_drive_low_v = {point['drive_low_v']:.2f}")
+    print(f"pn_drive_high_v = {point['drive_high_v']:.2f}")
+    neighbour = point["neighbour"]
+    print(f"# CODE {neighbour['code']}, for df/dI")
+    print(f"pn_neighbour_amplitude_v = {neighbour['amplitude_v']:.4f}")
+    print(f"pn_neighbour_drive_low_v = {neighbour['drive_low_v']:.2f}")
+    print(f"pn_neighbour_drive_high_v = {neighbour['drive_high_v']:.2f}")
     print(f"pn_f0_ghz = {point['f0_hz'] / 1e9:.5f}")
     print(f"pn_rp_ohm = {point['rp_ohm']:.1f}")
     print(f"pn_ql = {point['ql']:.2f}")
     print(f"pn_kv_mhz_per_v = {point['kv_hz_per_v'] / 1e6:.1f}")
+    print(f"pn_kv_table_mhz_per_v = {point['kv_table_hz_per_v'] / 1e6:.1f}")
     print(f"pn_dfdi_ghz_per_a = {point['dfdi_hz_per_a'] / 1e9:.3f}")
     print(f"pn_f_pair = {worst_noise['f_pair']:.4f}")
     print(f"pn_f_tail = {worst_noise['f_tail']:.4f}")
+    print(f"pn_f_series_r = {worst_noise['f_series_r']:.4f}")
     for count, value in sorted(worst_noise["f_by_phases"].items()):
         print(f"pn_f_total_{count}_phases = {value:.4f}")
     print(f"pn_gate_ohm = {max(worst_noise['gate_p_ohm'], worst_noise['gate_n_ohm']):.1f}")
     print(f"pn_tail_pa_per_rthz = {worst_noise['tail_pa_per_rthz']:.1f}")
-    for term in ("pn_pair_dbc", "pn_tail_dbc", "pn_varactor_fm_dbc", "pn_tail_fm_dbc"):
+    for term in TERMS:
         print(f"{term} = {worst_noise[term]:.2f}")
     print(f"pn_1mhz_dbc = {worst_noise['pn_1mhz_dbc']:.2f}")
-    for result, gain in zip(shorted, gains):
-        point = result["point"]
-        print(f"# filter shorted at BAND {point['band']}, CODE {point['code']}, VTUNE {point['vtune']:g} V: "
-              f"{result['pn_1mhz_dbc']:.2f} dBc/Hz, same tank Rp and QL")
-    print(f"filter_gain_db = {min(gains):.2f}")
+
+    point = worst_shorted["point"]
+    print(f"# worst point of the shorted core: {place(point)}, at {worst_shorted['phases']} phases")
+    print(f"pn_shorted_amplitude_v = {point['amplitude_v']:.4f}")
+    print(f"pn_shorted_kv_mhz_per_v = {point['kv_hz_per_v'] / 1e6:.1f}")
+    print(f"pn_shorted_dfdi_ghz_per_a = {point['dfdi_hz_per_a'] / 1e9:.3f}")
+    print(f"pn_shorted_1mhz_dbc = {worst_shorted['pn_1mhz_dbc']:.2f}")
+    print("# F of the shorted core's worst point at 16 and 32 phases; the shorted core runs at "
+          + (f"32 phases, as 16 moved F by more than {100 * CONVERGED:g}%" if rerun else "16 phases elsewhere"))
+    for count, value in sorted(f_shorted.items()):
+        print(f"pn_f_shorted_{count}_phases = {value:.4f}")
+
+    print("# Filter benefit: the shorted core's worst less the filtered core's worst, each core at its own")
+    print(f"# operating points. Least benefit at pn point {benefit['least_index']}, "
+          f"{place(noise['filtered'][benefit['least_index']]['point'])}.")
+    print(f"filter_gain_db = {benefit['gain_db']:.2f}")
+    print(f"filter_least_db = {benefit['least_db']:.2f}")
+    print(f"filter_least_point = {benefit['least_index']}")
+    for band, value in benefit["bands_db"].items():
+        print(f"filter_band{band}_db = {value:.2f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0

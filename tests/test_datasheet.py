@@ -1,3 +1,4 @@
+import json
 import math
 import shutil
 import struct
@@ -37,9 +38,21 @@ def table(text, heading):
     return rows
 
 
+def with_spectra(folder):
+    """A copy of the run whose tt model record holds the noise spectra of pn_noise_spectra.json."""
+    run = folder / "run"
+    shutil.copytree(RUN, run)
+    path = run / "mbaro_tank" / "spec" / "model" / "tt" / "model_params.json"
+    record = json.loads(path.read_text())
+    record["noise_spectra"] = json.loads((CASES / "pn_noise_spectra.json").read_text())
+    path.write_text(json.dumps(record))
+    return run
+
+
 @pytest.fixture(scope="module")
 def sheet(tmp_path_factory):
-    status, out = generate(tmp_path_factory.mktemp("sheet"))
+    folder = tmp_path_factory.mktemp("sheet")
+    status, out = generate(folder, run=with_spectra(folder))
     assert status == 0
     return (out / "datasheet.md").read_text(), out
 
@@ -126,6 +139,15 @@ def test_plots_are_small_pngs(sheet):
         assert len(data) < 100_000
         assert f"]({path.name})" in text
     assert "The start-up envelope: not measured" in text
+    assert "against offset from 10 kHz to 10 MHz" in text
+
+
+def test_plot_without_spectra_reads_not_measured(tmp_path):
+    status, out = generate(tmp_path)
+    text = (out / "datasheet.md").read_text()
+    assert status == 0
+    assert "The phase-noise estimate: not measured" in text
+    assert "- noise spectra of the model bench at tt, ff" in text.split("Records missing", 1)[1].split("## ", 1)[0]
 
 
 # FAILURES
@@ -200,6 +222,54 @@ def test_spectrum_reads_a_known_tone():
 def test_noise_scales_as_one_over_f_squared():
     levels = datasheet.scaled_noise(-110, [1e5, 1e6, 1e7])
     assert levels == pytest.approx([-90, -110, -130])
+
+
+def spectra_record():
+    return json.loads((CASES / "pn_noise_spectra.json").read_text())
+
+
+def test_noise_curves_take_each_slope_from_its_density():
+    curves = datasheet.noise_curves(spectra_record(), "case")
+    offsets = curves["offsets_hz"]
+    decade = [int(np.flatnonzero(np.isclose(offsets, f))[0]) for f in (1e4, 1e5, 1e6, 1e7)]
+    # Leeson terms and the white varactor FM term fall 20 dB a decade
+    for name in ("pn_pair_dbc", "pn_tail_dbc", "pn_varactor_fm_dbc"):
+        assert curves[name][decade[2]] - curves[name][decade[3]] == pytest.approx(20, abs=1e-6)
+    # the tail's density is flicker below 300 kHz: close to 30 dB a decade from 10 to 100 kHz
+    fall = curves["pn_tail_fm_dbc"][decade[0]] - curves["pn_tail_fm_dbc"][decade[1]]
+    assert 28 < fall < 30
+    assert curves["pn_1mhz_dbc"][decade[2]] == pytest.approx(-112, abs=1e-3)
+    assert curves["pn_1mhz_dbc"][decade[0]] > curves["pn_tail_fm_dbc"][decade[0]]
+
+
+def test_noise_curves_with_twice_the_kv_rise_6_db():
+    record = spectra_record()
+    base = datasheet.noise_curves(record, "case")
+    record["point"]["kv_hz_per_v"] *= 2
+    record["pn_varactor_fm_dbc"] += 20 * math.log10(2)
+    ratios = [10 ** (record[name] / 10) for name in datasheet.NOISE_TERMS]
+    record["pn_1mhz_dbc"] = 10 * math.log10(sum(ratios))
+    doubled = datasheet.noise_curves(record, "case")
+    assert doubled["pn_varactor_fm_dbc"] - base["pn_varactor_fm_dbc"] == pytest.approx(6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("change", ["kv", "total", "offsets", "missing", "short", "negative"])
+def test_garbled_or_inconsistent_spectra_fail(change):
+    record = spectra_record()
+    if change == "kv":
+        record["point"]["kv_hz_per_v"] *= 3
+    elif change == "total":
+        record["pn_1mhz_dbc"] += 1
+    elif change == "offsets":
+        record["offsets_hz"] = record["offsets_hz"][::-1]
+    elif change == "missing":
+        del record["tail_a2_per_hz"]
+    elif change == "short":
+        record["gate_p_v2_per_hz"] = record["gate_p_v2_per_hz"][:-1]
+    else:
+        record["gate_n_v2_per_hz"][3] = -1.0
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.noise_curves(record, "case")
 
 
 def test_detector_points_take_half_the_peak_to_peak():

@@ -30,6 +30,14 @@ def test_device_groups_of_a_known_spectrum():
     assert noise["coil"] == pytest.approx(16e-24)
 
 
+def test_resistors_are_counted_and_must_be_there():
+    vectors = frozen_noise.read_raw(CASES / "noise_spectrum.txt")
+    noise = frozen_noise.phase_noise(vectors, 2.5e9, ["r.xcoil.r1"])
+    assert noise["series_r"] == pytest.approx(16e-24)
+    with pytest.raises(frozen_noise.NoiseError, match="rg_p"):
+        frozen_noise.phase_noise(vectors, 2.5e9, ["r.xcoil.r1", "r.xdut.xcore.xgates.rg_p"])
+
+
 def test_wrong_frequency_fails():
     vectors = frozen_noise.read_raw(CASES / "noise_spectrum.txt")
     with pytest.raises(frozen_noise.NoiseError):
@@ -80,18 +88,30 @@ def test_shorted_core():
     text = (ROOT / "spice" / "core.spice").read_text()
     shorted = frozen_noise.shorted_core(text)
     assert "filtercoil" not in shorted.split(".subckt core_active")[1]
-    assert "rfilter_short CS TD" in shorted
+    assert "rfilter_short CS TD 10m" in shorted
     assert len(shorted.splitlines()) == len(text.splitlines())
+    renamed = frozen_noise.shorted_core(text.replace("xfilter CS TD filtercoil", "xsource CSP TDP filtercoil"))
+    assert "rfilter_short CSP TDP 10m" in renamed
     with pytest.raises(frozen_noise.NoiseError):
         frozen_noise.shorted_core(text.replace("xfilter CS TD filtercoil", "xfilter CS TD other"))
     with pytest.raises(frozen_noise.NoiseError):
-        frozen_noise.shorted_core(text + "\nxfilter CS TD filtercoil\n")
+        frozen_noise.shorted_core(text.replace(".ends core_active", "xfilter2 CS TD filtercoil\n.ends core_active"))
+
+
+def test_resistors_of_a_core_with_gate_resistors():
+    text = (CASES / "pn_core_gate_resistors.spice").read_text()
+    assert frozen_noise.core_resistors(text) == [
+        "r.xdut.xcore.rs_pairp", "r.xdut.xcore.rs_pairn",
+        "r.xdut.xcore.xgates.rg_p", "r.xdut.xcore.xgates.rg_n", "r.xdut.xcore.rs_varp"]
+    assert "rfilter_short" in " ".join(frozen_noise.core_resistors(frozen_noise.shorted_core(text)))
+    with pytest.raises(frozen_noise.NoiseError):
+        frozen_noise.core_resistors(text.replace("core_active", "core_other"))
 
 
 def test_deck_sets_the_bits_and_the_solver():
     point = frozen_noise.Point(band=1, code=6, vtune_v=0.8, amplitude_v=1.0, f0_hz=2.4e9)
     paths = {"header": "h.spice", "netlist": "n.spice", "core": "c.spice"}
-    deck = frozen_noise.write_deck(point, frozen_noise.half_cycle(8), paths, 1.8, ("vgp", "vgn"))
+    deck = frozen_noise.write_deck(point, frozen_noise.cycle(8), paths, 1.8, ("vgp", "vgn"))
     lines = deck.splitlines()
     assert "vcode0 code0 0 0.0" in lines
     assert "vcode1 code1 0 1.8" in lines
@@ -100,35 +120,55 @@ def test_deck_sets_the_bits_and_the_solver():
     assert "vband1 band1 0 0.0" in lines
     assert ".options sparse" in lines
     assert "set num_threads=1" in lines
-    assert "  let vp = 1.8 + 0.5 * cos($theta)" in lines
-    assert "  let vn = 1.8 - 0.5 * cos($theta)" in lines
-    assert "  op" in lines
-    without = frozen_noise.write_deck(point, frozen_noise.half_cycle(8), paths, 1.8, ("vgp", "vgn"), with_op=False)
-    assert "  op" not in without.splitlines()
+    assert "alter vhp dc = 2.3" in lines and "alter vhn dc = 1.3" in lines
+    assert "alter vhp dc = 1.3" in lines and "alter vhn dc = 2.3" in lines
+    assert lines.count("op") == 8
+    assert not any("hold" in line for line in lines)
+    assert "noise v(cm) vtune dec 10 10k 10meg 1" in lines
+    without = frozen_noise.write_deck(point, frozen_noise.cycle(8), paths, 1.8, ("vgp", "vgn"), with_op=False)
+    assert "op" not in without.splitlines()
+
+
+def test_deck_holds_the_source_nodes_at_each_phase():
+    # CS at 2f0 with a phase lag, so the two halves of the cycle differ; sampled on 16 points
+    samples = [0.4 + 0.1 * math.cos(2 * 2 * math.pi * k / 16 + 0.5) for k in range(16)]
+    hold = {"cs": samples, "td": [0.45] * 16}
+    point = frozen_noise.Point(band=0, code=7, vtune_v=0.2, amplitude_v=1.0, f0_hz=2.4e9, hold=hold)
+    paths = {"header": "h.spice", "netlist": "n.spice", "core": "c.spice"}
+    lines = frozen_noise.write_deck(point, frozen_noise.cycle(8), paths, 1.8, ("vgp", "vgn")).splitlines()
+    assert "lhold_cs cs hold_cs 1" in lines and "lhold_td td hold_td 1" in lines
+    values = [float(line.split("=")[1]) for line in lines if line.startswith("alter vhold_cs dc")]
+    assert values[:8] == pytest.approx(samples[::2], abs=1e-8)
+    assert values[1] != pytest.approx(values[7])
+    assert values[8] == pytest.approx(0.4, abs=1e-8)  # mean, for the low-frequency runs
+    with pytest.raises(frozen_noise.NoiseError):
+        frozen_noise.held_values({"cs": samples[:12]}, 8)
+    with pytest.raises(frozen_noise.NoiseError):
+        frozen_noise.held_values({"cs": samples[:15] + [float("nan")]}, 8)
+    assert frozen_noise.held_nodes("filtered") == ("cs", "td")
+    assert frozen_noise.held_nodes("shorted") == ("cs",)
 
 
 # PHASES
 
-def test_half_cycle_mirrors_to_a_uniform_cycle():
-    half = frozen_noise.half_cycle(32)
-    assert len(half) == 17
-    angles, values = frozen_noise.full_cycle(half, np.arange(17.0))
+def test_cycle_and_its_subsets():
+    angles = frozen_noise.cycle(32)
     assert angles == pytest.approx(2 * math.pi * np.arange(32) / 32)
-    assert values[31] == values[1] and values[17] == values[15] and values[16] == 16
+    assert angles[::2] == pytest.approx(frozen_noise.cycle(16))
     with pytest.raises(frozen_noise.NoiseError):
-        frozen_noise.half_cycle(12)
+        frozen_noise.cycle(12)
 
 
 def synthetic_phases(count, density, current):
     phases = []
-    for angle in frozen_noise.half_cycle(count):
+    for angle in frozen_noise.cycle(count):
         phases.append({"angle": angle, "f0": density(angle), "source_2f0": density(angle) / 10, "source_f0": 0.0,
-                       "coil": density(angle), "i_diff": current(angle)})
+                       "coil": density(angle), "series_r": density(angle) / 20, "i_diff": current(angle)})
     return phases
 
 
 def test_quasi_static_rp():
-    angles = frozen_noise.half_cycle(32)
+    angles = frozen_noise.cycle(32)
     phases = synthetic_phases(32, lambda a: 0.0, lambda a: 4e-3 * math.cos(a) + 1e-3 * math.cos(3 * a))
     assert frozen_noise.quasi_static_rp(angles, phases, 1.2) == pytest.approx(300.0, rel=1e-9)
     losing = synthetic_phases(32, lambda a: 0.0, lambda a: -4e-3 * math.cos(a))
@@ -141,23 +181,29 @@ def test_quasi_static_rp():
 
 # WHOLE ESTIMATE WITHOUT NGSPICE
 
+OFFSETS = np.array([1e4, 1e5, 1e6, 1e7])
+
+
 def low_vectors(densities):
-    vectors = {"onoise" + name: np.array([math.sqrt(density)]) for name, density in densities.items()}
-    vectors["frequency"] = np.array([1e6])
-    vectors["onoise_spectrum"] = np.array([math.sqrt(sum(densities.values()))])
+    # Each density is its value at 1 MHz times a shape over OFFSETS
+    vectors = {"onoise" + name: np.sqrt(density * shape) for name, (density, shape) in densities.items()}
+    vectors["frequency"] = OFFSETS
+    vectors["onoise_spectrum"] = np.sqrt(sum(density * shape for density, shape in densities.values()))
     return vectors
 
 
 def synthetic_run(rp_ohm, temp_k, resistor=True):
     tank = 4 * K * temp_k / rp_ohm
     gate = 4 * K * temp_k * 1000.0
+    white = np.ones(4)
+    flicker = 1e6 / OFFSETS
     gate_p_source = "_r.xdut.xcore.xvaractor.x1.r1" if resistor else ".m.xdut.xcore.xvaractor.xm0.m1"
-    return {"angles": frozen_noise.half_cycle(32),
+    return {"angles": frozen_noise.cycle(32),
             "phases": synthetic_phases(32, lambda a: tank, lambda a: 1e-3 * math.cos(a)),
-            "low": {"gate_p": low_vectors({gate_p_source: gate}),
-                    "gate_n": low_vectors({"_r.xdut.xcore.xvaractor.x2.r1": gate}),
-                    "cm": low_vectors({".m.xdut.xcore.xtail.x2.m1": (100e-12) ** 2,
-                                       ".m.xdut.xcore.xpair.xm0.m1": (300e-12) ** 2})},
+            "low": {"gate_p": low_vectors({gate_p_source: (gate, white)}),
+                    "gate_n": low_vectors({"_r.xdut.xcore.xvaractor.x2.r1": (gate, white)}),
+                    "cm": low_vectors({".m.xdut.xcore.xtail.x2.m1": ((100e-12) ** 2, flicker),
+                                       ".m.xdut.xcore.xpair.xm0.m1": ((300e-12) ** 2, white)})},
             "cpu_s": 1.0}
 
 
@@ -167,6 +213,7 @@ def test_evaluate_on_a_quiet_tank():
     result = frozen_noise.evaluate(synthetic_run(250.0, 300.15), point, tank, 27.0)
     assert result["f_pair"] == pytest.approx(1.0)
     assert result["f_tail"] == pytest.approx(0.1)
+    assert result["f_series_r"] == pytest.approx(0.05)
     assert result["f_tail_at_f0"] == pytest.approx(0.0)
     assert result["f_by_phases"] == pytest.approx({8: 1.1, 16: 1.1, 32: 1.1})
     assert result["rp_coil_ohm"] == pytest.approx(250.0)
@@ -177,9 +224,41 @@ def test_evaluate_on_a_quiet_tank():
     assert result["pn_varactor_fm_dbc"] == pytest.approx(
         leeson.dbc(500e6 ** 2 * K * 300.15 * 1000.0 / 1e12), abs=1e-6)
     assert result["pn_tail_fm_dbc"] == pytest.approx(leeson.dbc(5e-15), abs=1e-6)
+    spectra = result["spectra"]
+    assert spectra["offsets_hz"] == pytest.approx(OFFSETS)
+    assert spectra["tail_a2_per_hz"] == pytest.approx((100e-12) ** 2 * 1e6 / OFFSETS)
+    assert spectra["gate_n_v2_per_hz"] == pytest.approx([4 * K * 300.15 * 1000.0] * 4)
     quasi_static = frozen_noise.evaluate(synthetic_run(250.0, 300.15), point, frozen_noise.Tank(
         None, 10.0, 500e6, 1e9), 27.0)
     assert quasi_static["rp_ohm"] == pytest.approx(1000.0)
+
+
+def test_evaluate_weighs_the_zero_crossings():
+    # Noise only near the zero crossings (pi/2, 3 pi/2) counts twice; only at the peaks, not at all
+    point = frozen_noise.Point(band=0, code=7, vtune_v=0.8, amplitude_v=1.0, f0_hz=2.4e9)
+    tank = frozen_noise.Tank(rp_ohm=250.0, ql=10.0, kv_hz_per_v=500e6, dfdi_hz_per_a=1e9)
+    run = synthetic_run(250.0, 300.15)
+    density = 4 * K * 300.15 / 250.0
+    for phase in run["phases"]:
+        phase["f0"] = density * 2 * math.sin(phase["angle"]) ** 2
+    crossing = frozen_noise.evaluate(run, point, tank, 27.0)
+    for phase in run["phases"]:
+        phase["f0"] = density * 2 * math.cos(phase["angle"]) ** 2
+    peak = frozen_noise.evaluate(run, point, tank, 27.0)
+    assert crossing["f_pair"] == pytest.approx(1.5)
+    assert peak["f_pair"] == pytest.approx(0.5)
+
+
+def test_low_runs_at_other_offsets_fail():
+    point = frozen_noise.Point(band=0, code=7, vtune_v=0.8, amplitude_v=1.0, f0_hz=2.4e9)
+    tank = frozen_noise.Tank(rp_ohm=250.0, ql=10.0, kv_hz_per_v=500e6, dfdi_hz_per_a=1e9)
+    run = synthetic_run(250.0, 300.15)
+    run["low"]["cm"]["frequency"] = np.array([1e4, 1e5, 1e6, 2e7])
+    with pytest.raises(frozen_noise.NoiseError):
+        frozen_noise.evaluate(run, point, tank, 27.0)
+    del run["low"]["gate_p"]["frequency"]
+    with pytest.raises(frozen_noise.NoiseError):
+        frozen_noise.evaluate(run, point, tank, 27.0)
 
 
 def test_quiet_bias_resistor_fails():
@@ -196,8 +275,38 @@ def test_zero_current_gain_fails():
         frozen_noise.evaluate(synthetic_run(250.0, 300.15), point, tank, 27.0)
 
 
-def test_filter_gain_sign():
-    assert frozen_noise.filter_gain_db({"pn_1mhz_dbc": -120.0}, {"pn_1mhz_dbc": -116.0}) == pytest.approx(4.0)
+def results(values, bands=(0, 0, 1, 1)):
+    return [{"point": {"band": band, "code": 7, "vtune": 0.2 + 0.6 * (number % 2)}, "pn_1mhz_dbc": value}
+            for number, (band, value) in enumerate(zip(bands, values))]
+
+
+def test_filter_benefit_of_two_cores():
+    filtered = results([-120.0, -118.0, -121.0, -119.0])
+    shorted = results([-116.0, -117.5, -115.0, -118.0])
+    benefit = frozen_noise.filter_benefit(filtered, shorted)
+    assert benefit["gain_db"] == pytest.approx(-115.0 + 118.0)
+    assert benefit["benefits_db"] == pytest.approx([4.0, 0.5, 6.0, 1.0])
+    assert (benefit["least_db"], benefit["least_index"]) == (pytest.approx(0.5), 1)
+    assert benefit["bands_db"] == pytest.approx({0: -116.0 + 118.0, 1: -115.0 + 119.0})
+    reverse = frozen_noise.filter_benefit(filtered[::-1], shorted[::-1])
+    assert reverse["gain_db"] == pytest.approx(benefit["gain_db"])
+    assert (reverse["least_db"], reverse["least_index"]) == (pytest.approx(0.5), 2)
+    worse = frozen_noise.filter_benefit(shorted, filtered)
+    assert worse["gain_db"] == pytest.approx(-3.0)
+
+
+def test_filter_benefit_needs_the_same_points():
+    filtered = results([-120.0, -118.0, -121.0, -119.0])
+    with pytest.raises(frozen_noise.NoiseError):
+        frozen_noise.filter_benefit(filtered, results([-116.0, -117.5, -115.0]))
+    with pytest.raises(frozen_noise.NoiseError):
+        frozen_noise.filter_benefit(filtered, results([-116.0] * 4, bands=(0, 1, 1, 1)))
+    with pytest.raises(frozen_noise.NoiseError):
+        frozen_noise.filter_benefit(filtered, results([-116.0, float("nan"), -115.0, -118.0]))
+    with pytest.raises(frozen_noise.NoiseError):
+        frozen_noise.filter_benefit([], [])
+    with pytest.raises(frozen_noise.NoiseError):
+        frozen_noise.filter_benefit(filtered, [{"pn_1mhz_dbc": -116.0}] * 4)
 
 
 # COMMAND LINE

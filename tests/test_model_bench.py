@@ -53,6 +53,35 @@ def test_admittance_rejects_nan_and_missing_drive():
         bench.admittance(t, np.zeros_like(v), i, 2.4e9, 8)
 
 
+@pytest.mark.parametrize("lag", [0.0, 0.6])
+def test_waveform_at_the_tank_phases(lag):
+    # Tank A cos(w t + 0.3), source node at 2f0 with a lag: the two halves of the cycle differ
+    f = 2.4e9
+    t = np.linspace(0, 10 / f, 4001)
+    w = 2 * math.pi * f
+    tank = 0.9 * np.cos(w * t + 0.3)
+    cs = 0.45 + 0.1 * np.cos(2 * (w * t + 0.3) - lag)
+    values = bench.phase_waveform(t, tank, cs, f, 8, count=16)
+    angles = 2 * math.pi * np.arange(16) / 16
+    assert values == pytest.approx(0.45 + 0.1 * np.cos(2 * angles - lag), abs=1e-4)
+    if lag:
+        assert values[2] != pytest.approx(values[14], abs=1e-3)
+
+
+def test_waveform_of_a_garbled_record_fails():
+    f = 2.4e9
+    t = np.linspace(0, 10 / f, 4001)
+    tank = np.cos(2 * math.pi * f * t)
+    broken = tank.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasureError):
+        bench.phase_waveform(t, tank, broken, f, 8)
+    with pytest.raises(MeasureError):
+        bench.phase_waveform(t, tank, tank[:-1], f, 8)
+    with pytest.raises(MeasureError):
+        bench.phase_waveform(t, tank, tank, f, 12)
+
+
 def test_trap_factor_is_small_and_above_one():
     assert bench.trap_factor(2.4e9, 10e-12) == pytest.approx(1 + (math.pi * 2.4e9 * 10e-12) ** 2 / 3, rel=1e-5)
 
