@@ -209,6 +209,7 @@ def core_resistors(core_text, top="core_active", prefix="r.xdut.xcore."):
 
 HOLD_HENRY = 1.0  # open at f0 and at the 10 kHz end of the low-frequency sweep, a short at DC
 LOW_SWEEP = "dec 10 10k 10meg"  # offsets of the low-frequency runs; 1 MHz must be one of them
+LOW_OUTPUTS = ("gate_p", "gate_n", "cm")
 
 
 def held_nodes(variant):
@@ -320,9 +321,6 @@ def write_deck(point, angles, paths, vdd_v, gates, with_op=True):
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
-
-
-LOW_OUTPUTS = ("gate_p", "gate_n", "cm")
 
 
 # NGSPICE
