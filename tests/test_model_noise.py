@@ -89,6 +89,15 @@ def test_bracket_of_an_estimate():
         model_noise.bracket(float("nan"))
 
 
+def test_first_drives_around_or_spread_above_an_estimate():
+    assert model_noise.first_drives(0.93) == [0.9, 0.95]
+    assert model_noise.first_drives(0.93, 1.3) == [0.95, 1.2]
+    with pytest.raises(NoiseBenchError):
+        model_noise.first_drives(0.1, 1.1)
+    with pytest.raises(NoiseBenchError):
+        model_noise.first_drives(2.2, 1.3)
+
+
 def test_predicted_amplitude_is_the_first_rise():
     assert model_noise.predicted_amplitude(lambda a: 5e-3 - 4e-3 / a) == pytest.approx(0.8, abs=1e-3)
     assert model_noise.predicted_amplitude(lambda a: -1.0) == model_noise.AMPLITUDE_SPAN[1]
