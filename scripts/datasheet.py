@@ -314,8 +314,7 @@ def noise_curves(record, path):
     if at.size != 1:
         raise DatasheetError(f"{path}: the spectra hold no 1 MHz offset")
 
-    ratios = {"pn_pair_dbc": 10 ** (levels["pn_pair_dbc"] / 10) * (1e6 / offsets) ** 2,
-              "pn_tail_dbc": 10 ** (levels["pn_tail_dbc"] / 10) * (1e6 / offsets) ** 2}
+    ratios = {name: 10 ** (scaled_noise(levels[name], offsets) / 10) for name in ("pn_pair_dbc", "pn_tail_dbc")}
     try:
         ratios["pn_varactor_fm_dbc"] = np.array([
             leeson.fm_voltage_ratio(kv, [gate_p, gate_n], offset) for offset, gate_p, gate_n
@@ -890,7 +889,8 @@ def render(runs, root, out, date, commit):
     lines += _plot_block(noise, out, f"Phase-noise estimate at the worst point against offset{covered}, each term at "
                          "tt and the total at each corner. Each FM term follows its own .noise density over offset "
                          "(a flicker density falls 30 dB a decade), and the Leeson terms fall as 1/f^2 from their "
-                         "white level at 1 MHz.", "phase-noise estimate")
+                         "white level at 1 MHz. The FM terms assume small phase deviations, so they overstate the "
+                         "noise where a curve nears -30 dBc/Hz.", "phase-noise estimate")
     layouts = sorted((Path(root) / "doc").glob("layout_*.png"))
     if layouts:
         lines += ["Layout of the drawn leaves:", ""]
