@@ -8,7 +8,7 @@ MBARO-tank capacitance of the pair's common source against the filter coil
 vtp tankp 0 {vdd + swing / 2}
 vtn tankn 0 {vdd - swing / 2}
 vcs cs 0 dc {vcs} ac 1
-xpair tankp tankn cs 0 pair
+xpair tankp tankn tankp tankn cs 0 pair
 cwire_cs cs 0 15f
 
 * The filter coil stands apart, so that its inductance is read from the same model that

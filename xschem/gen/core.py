@@ -16,11 +16,14 @@ P = dict(
 
 def pair(p):
     s = Sheet("core.py")
-    s.ports([("iopin", "TANKP"), ("iopin", "TANKN"), ("iopin", "CS"), ("iopin", "VSS")])
+    # The gates have ports of their own, so that the level above can put their drawn
+    # resistance, which the models do not hold, between them and the tank.
+    s.ports([("iopin", "TANKP"), ("iopin", "TANKN"), ("iopin", "GP"), ("iopin", "GN"), ("iopin", "CS"),
+             ("iopin", "VSS")])
     w, nf = p["pair_w"], p["pair_nf"]
-    s.mos("nfet_01v8", "M1", 0, 0, w, 0.15, nf, "TANKP", "TANKN", "CS", "VSS",
+    s.mos("nfet_01v8", "M1", 0, 0, w, 0.15, nf, "TANKP", "GN", "CS", "VSS",
           f"{nf} fingers of 4 um, gm/2 Rp over 1.5 at CODE 0 ss -40 C in BAND 3")
-    s.mos("nfet_01v8", "M2", 300, 0, w, 0.15, nf, "TANKN", "TANKP", "CS", "VSS",
+    s.mos("nfet_01v8", "M2", 300, 0, w, 0.15, nf, "TANKN", "GP", "CS", "VSS",
           "same as M1, interdigitated with it")
     s.mos("nfet_01v8", "MD1", 0, 200, 8, 0.15, 2, "CS", "VSS", "CS", "VSS",
           "end dummy, shares the outer CS diffusion")
