@@ -18,14 +18,15 @@ xbandbank TANKP_BANK TANKN_BANK BAND0 BAND1 VDD VSS bandbank
 * leaf's tank port, with 0.1 ohm of tank bus between the leaves (design notes, Core layout).
 rs_pairp TANKP TANKP_PAIR 1.7
 rs_pairn TANKN TANKN_PAIR 1.7
-
-* Gate resistance of the pair, each finger contacted at both ends, with its thermal noise
-rg_pairp TANKP GP 11
-rg_pairn TANKN GN 11
 rs_varp TANKP TANKP_VAR 0.35
 rs_varn TANKN TANKN_VAR 0.35
 rs_bankp TANKP TANKP_BANK 0.45
 rs_bankn TANKN TANKN_BANK 0.45
+
+* Gate resistance of the pair, each finger contacted at both ends, with its thermal noise
+* (notes_pair.md). The models have no gate resistance.
+rg_pairp TANKP GP 11
+rg_pairn TANKN GN 11
 
 * ESTIMATED WIRE LOADS
 * Routing between the drawn leaves, which the core level does not draw. The leaves' own
