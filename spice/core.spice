@@ -24,7 +24,7 @@ rs_bankp TANKP TANKP_BANK 0.45
 rs_bankn TANKN TANKN_BANK 0.45
 
 * Gate resistance of the pair, each finger contacted at both ends, with its thermal noise
-* (notes_pair.md). The models have no gate resistance.
+* (design notes). The models have no gate resistance.
 rg_pairp TANKP GP 11
 rg_pairn TANKN GN 11
 
