@@ -21,7 +21,7 @@ iprobe 0 cs dc 0 ac 1
 
 .control
 set num_threads=1
-save v(tankp) v(tankn) v(cs) v(td) v(xcore.xactive.tankp_pair) v(xcore.xactive.xfilter.mid)
+save v(tankp) v(tankn) v(cs) v(td) v(xcore.xactive.tankp_pair) v(xcore.xactive.gp) v(xcore.xactive.xfilter.mid)
 set nfail = 0
 let runs_done = 0
 
@@ -54,13 +54,18 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11
   meas tran v_max max vdiff from=35n to=45n
   meas tran v_min min vdiff from=35n to=45n
 
-  * Currents from the drops across the coil's and the drain path's series resistors
-  let i_coil = (v(xcore.xactive.xfilter.mid) - v(td)) / 18.1
-  let i_pairp = (v(tankp) - v(xcore.xactive.tankp_pair)) / 1.7
+  * Currents from the drops across the coil's, the drain path's and the gate's series resistors
+  let r_coil = @r.xcore.xactive.xfilter.r1[resistance]
+  let r_drain = @r.xcore.xactive.rs_pairp[resistance]
+  let r_gate = @r.xcore.xactive.rg_pairp[resistance]
+  let i_coil = (v(xcore.xactive.xfilter.mid) - v(td)) / r_coil
+  let i_pairp = (v(tankp) - v(xcore.xactive.tankp_pair)) / r_drain
+  let i_gatep = (v(tankp) - v(xcore.xactive.gp)) / r_gate
   set window = "from=$&t_first to=$&t_last"
   meas tran i_cs avg i_coil $window
   meas tran i_drain_rms rms i_pairp $window
   meas tran i_drain avg i_pairp $window
+  meas tran i_gate_rms rms i_gatep $window
   let amp = (v_max - v_min) / 2
 
   * Sixteen instants, evenly spaced over the last measured period
@@ -140,6 +145,7 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11
   let ics_ma = abs({$tranplot}.i_cs) * 1000
   let idrms_ma = {$tranplot}.i_drain_rms * 1000
   let id_ma = abs({$tranplot}.i_drain) * 1000
+  let igrms_ma = {$tranplot}.i_gate_rms * 1000
   echo "run $run: BAND $&band, VTUNE $&tune V"
   echo "f0_ghz_run$run = $&f0_ghz"
   echo "f2_ghz_run$run = $&f2_ghz"
@@ -155,6 +161,7 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11
   echo "i_cs_ma_run$run = $&ics_ma"
   echo "i_drain_ma_run$run = $&id_ma"
   echo "i_drain_rms_ma_run$run = $&idrms_ma"
+  echo "i_gate_rms_ma_run$run = $&igrms_ma"
   destroy $accplot
   let runs_done = runs_done + 1
 end

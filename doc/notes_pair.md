@@ -49,7 +49,7 @@ The model bench rows are `signoff sim signoff/mbaro_tank.toml model --corner tt`
 
 The limits are the kit's figures at 90 C from its technology LEF, derated to 125 C by Black's equation with n = 2 and Ea = 0.8 eV, a factor of 0.325 (`design/current/limits.csv`). The RMS figures take the same factor. The LEF gives cuts no RMS figure, so a cut array is held to its DC figure against its DC current only.
 
-The currents are the worst over the four bands and three tuning voltages at CODE 7 at ff (1.98 V, 125 C), from the filter bench below: 6.74 mA on CS, 3.36 mA of DC in each drain and 4.75 mA RMS. A strip carries two fingers, 1/24 of the CS current or 1/12 of a drain's. The m2 and m3 lines that are lifted along their whole length carry one strip's current at most. The m1 strip carries the share of its contacts that lie beyond the via1, 8 of 11 on a drain strip and 4 of 11 on a source strip.
+The currents are the worst over the four bands and three tuning voltages at CODE 7 at ff (1.98 V, 125 C), from the filter bench below: 6.74 mA on CS, 3.36 mA of DC in each drain and 4.75 mA RMS, and 1.22 mA RMS in each gate net. A strip carries two fingers, 1/24 of the CS current or 1/12 of a drain's. The m2 and m3 lines that are lifted along their whole length carry one strip's current at most. The m1 strip carries the share of its contacts that lie beyond the via1, 8 of 11 on a drain strip and 4 of 11 on a source strip. A gate bus is given half its net's current, as if it were fed from one end only.
 
 | Path | Layer | Drawn | Current (mA) | Limit at 125 C (mA) |
 |---|---|---|---|---|
@@ -67,8 +67,10 @@ The currents are the worst over the four bands and three tuning voltages at CODE
 | Drain line, DC / RMS | met2 | 1.55 um | 0.280 / 0.396 | 1.411 / 3.074 |
 | Drain line to m3 | via2 | 248 cuts | 3.36 | 38.70 |
 | Drain m3 line, DC / RMS | met3 | 2.9 um | 3.36 / 4.75 | 6.411 / 14.05 |
+| Gate bus, RMS | met2 | 0.4 um | 0.61 | 0.793 |
+| Gate riser, RMS | met3 | 0.8 um | 1.22 | 3.875 |
 
-TANKN's rows are the half-turn image of TANKP's. The tightest are the CS trunk (95% of its limit), the via1 on a strip (75%) and the drain m1 strip (80%). `tests/test_current_paths.py` reads every `design/current/CELL.csv` against `build/layout/CELL.gds`. It measures each track's merged width across the segment at 21 points and counts the cuts in each box, recomputes each limit from what is drawn, and fails when a track is narrower than listed, a box holds fewer cuts, a current is over its limit, or a listed limit is more than 1% off. Its planted fault (`tests/cases/current_pair_narrow_cs.patch`) narrows the CS trunk to 2.4 um in a copy of the script, which Magic draws in a temporary folder in under a second, and the test must report `cs_m4` alone.
+TANKN's and GN's rows are the half-turn images of TANKP's and GP's. The tightest are the CS trunk (95% of its limit), the drain m1 strip (80%), the gate bus (77%) and the via1 on a strip (75%). The two via2 at each end of a gate bus carry no DC and are not in the table. `tests/test_current_paths.py` reads every `design/current/CELL.csv` against `build/layout/CELL.gds`. It measures each track's merged width across the segment at 21 points and counts the cuts in each box, recomputes each limit from what is drawn, and fails when a track is narrower than listed, a box holds fewer cuts, a current is over its limit, or a listed limit is more than 1% off. Its planted fault (`tests/cases/current_pair_narrow_cs.patch`) narrows the CS trunk to 2.4 um in a copy of the script, which Magic draws in a temporary folder in under a second, and the test must report `cs_m4` alone.
 
 ## Filter in every band
 
