@@ -133,7 +133,7 @@ At ss (`--corner ss`) the filter sits at 4.88 GHz:
 | 3 | 0.8 | 2.120 | 4.240 | 4.877 | -13.1% | 441 / 1058 (0.42) | 20.8 |
 | 3 | 1.4 | 2.075 | 4.151 | 4.880 | -15.0% | 392 / 1060 (0.37) | 20.9 |
 
-The filter's tuning depends on the gate resistance. With the gates contacted through resistance, a CS swing reaches the gate only through Cgs and the gate resistor, so the conducting device's source current lags, and the source looks inductive (about -gm Rg Cgs in parallel). Removing the 11 ohm resistors (tt, same bench, on a scratch copy of `spice/core.spice`) moves the filter from 4.99 down to 4.65 GHz:
+The filter's tuning depends on the gate resistance. With the gates contacted through resistance, a CS swing reaches the gate only through Cgs and the gate resistor, so the conducting device's source current lags, and the source looks inductive (about -gm Rg Cgs in parallel). Removing the 11 ohm resistors (tt, same bench, with the resistors set to 1 mohm for the run) moves the filter from 4.99 down to 4.65 GHz:
 
 | BAND | VTUNE (V) | f0 (GHz) | 2f0 (GHz) | Filter (GHz) | 2f0 off filter | Zf at 2f0 / peak (ohm) | Z at 2f0, pair conducting (ohm) |
 |---|---|---|---|---|---|---|---|
@@ -160,9 +160,11 @@ All on 2026-12-24 in this worktree.
 |---|---|---|
 | `signoff run signoff/core.toml --only drc,lvs` | | DRC and LVS pass on all four leaves |
 | `signoff sim signoff/mbaro_tank.toml model` | tt | F and totals above, before and after |
-| `SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 python3 scripts/frozen_noise.py --band 0 --code 7 --vtune 0.2 --amplitude 0.9361 --f0 2.74503e9 --kv=-224.4e6 --dfdi=-13.887e9` with the model run's header and netlist | tt | F with 0, 11 and 28 ohm |
+| `SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 python3 scripts/frozen_noise.py --band 0 --code 7 --vtune 0.2 --amplitude 0.9361 --f0 2.74503e9 --kv=-224.4e6 --dfdi=-13.887e9` with the model run's header and netlist, on copies of `scripts/` and `spice/` with the gate resistors changed | tt | F with 0, 11 and 28 ohm |
 | `signoff sim design/runs.toml filter_bands` | tt, ss, ff | filter tables, currents (ff) |
-| same, with the gate resistors at 1 mohm on a scratch copy of `spice/core.spice` | tt | filter without gate resistance |
+| same, with the gate resistors of `spice/core.spice` set to 1 mohm for the run | tt | filter without gate resistance |
 | `signoff sim design/runs.toml filter` | tt | two-state CS capacitance |
 | `signoff sim signoff/mbaro_tank.toml tuning` | tt | bands 2.143 to 2.734 GHz, smallest overlap 161 MHz (CI of b41fb6f: 2.148 to 2.746, 162) |
+| same | ss | 2.075 to 2.723 GHz, 171 MHz (CI: 2.079 to 2.734, 172) |
+| same | ff | 2.217 to 2.732 GHz, 129 MHz (CI: 2.223 to 2.743, 130) |
 | `signoff sim signoff/mbaro_tank.toml startup` | ss | t90 11.8 ns (CI of b41fb6f: 11.3 ns, limit 250) |
