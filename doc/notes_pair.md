@@ -168,3 +168,4 @@ All on 2026-12-24 in this worktree.
 | same | ss | 2.075 to 2.723 GHz, 171 MHz (CI: 2.079 to 2.734, 172) |
 | same | ff | 2.217 to 2.732 GHz, 129 MHz (CI: 2.223 to 2.743, 130) |
 | `signoff sim signoff/mbaro_tank.toml startup` | ss | t90 11.8 ns (CI of b41fb6f: 11.3 ns, limit 250) |
+| `signoff sim design/runs.toml buffer` | ss_lv_hot (ss, 1.62 V, 125 C) | CODE 0, BAND 3 at 0.481 V and -12.1 dBm, HD2 at CODE 7, BAND 0 -24.3 dBc (margins -13 dBm and -23 dBc) |
