@@ -45,8 +45,8 @@ C {devices/lab_pin.sym} 420 -970 0 1 {name=l16 lab=NREF}
 C {devices/lab_pin.sym} 380 -1000 0 0 {name=l17 lab=NPG}
 C {devices/lab_pin.sym} 420 -1030 0 1 {name=l18 lab=VDD}
 C {devices/lab_pin.sym} 420 -1000 0 1 {name=l19 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -1000 0 0 {name=MNREF L=0.5 W=60 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {two 30 um fingers at the legs' 5 uA/um, one drain strip at the centre of the mirror row} 660 -1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -1000 0 0 {name=MNREF L=0.8 W=96 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four fingers at the legs' current density, at the centre of the mirror row} 660 -1020 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -1030 0 1 {name=l20 lab=NREF}
 C {devices/lab_pin.sym} 580 -1000 0 0 {name=l21 lab=NREF}
 C {devices/lab_pin.sym} 620 -970 0 1 {name=l22 lab=VSS}
@@ -85,8 +85,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -1300 0 0 {name=CC W=20 L=20 MF=1 model=ca
 T {0.8 pF Miller cap across MPD, a 10% IREF step settles with 5% overshoot or less} 640 -1320 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 -1330 0 0 {name=l44 lab=NPG}
 C {devices/lab_pin.sym} 600 -1270 0 0 {name=l45 lab=NC}
-C {sky130_fd_pr/res_high_po.sym} 400 -400 0 0 {name=RFILT W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
-T {about 62 kohm, pole near 50 kHz with CFILT, the MOS caps and the leg gates, so the reference copy's flicker stays off the tank} 440 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 -400 0 0 {name=RFILT W=0.35 L=310 model=res_high_po spiceprefix=X mult=1}
+T {about 300 kohm in ten 31 um segments, pole near 9 kHz with CFILT, the MOS caps and the leg gates; the reference copy's flicker and RFILT's own noise stay off the tank at 1 MHz} 440 -420 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 -430 0 0 {name=l46 lab=NREF}
 C {devices/lab_pin.sym} 400 -370 0 0 {name=l47 lab=NBF}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l48 lab=VSS}
@@ -122,74 +122,74 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -400 0 0 {name=CTAIL W=30 L=30 MF=6 model=
 T {11 pF, shunts the tail noise at 2f0} 840 -420 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 800 -430 0 0 {name=l67 lab=TD}
 C {devices/lab_pin.sym} 800 -370 0 0 {name=l68 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=CKICK W=9.22 L=9.22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {0.17 pF, cancels the leg charge step on NBF within 5% at every corner; bottom plate on the logic net} 1040 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=CKICK W=15.5 L=15.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {cancels the leg charge step on NBF within 5% at every corner; bottom plate on the logic net} 1040 -420 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1000 -430 0 0 {name=l69 lab=NBF}
 C {devices/lab_pin.sym} 1000 -370 0 0 {name=l70 lab=ENB}
 T {BASE LEG} 0 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MSWB L=0.15 W=120 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {switch in four 30 um fingers, a small drop at its 3.5 mA} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MSWB L=0.3 W=240 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {a small drop at its 3.5 mA, the W/L of 120/0.15} 60 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l71 lab=TD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l72 lab=SWB}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l73 lab=XB}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l74 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MTB L=0.5 W=600 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {20 fingers of 30 um, ten times MNREF, 3.5 mA, start-up loop gain and the CODE 0 amplitude} 60 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MTB L=0.8 W=960 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ten times MNREF, 3.5 mA, start-up loop gain and the CODE 0 amplitude; under the model's 1010 um bin limit} 60 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l75 lab=XB}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l76 lab=NBF}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l77 lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l78 lab=VSS}
 T {STEERED CODE LEGS} 400 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MSW0 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MSW0 L=0.3 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {to TD, a small drop at 0.35 mA} 460 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l79 lab=TD}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l80 lab=SW0}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l81 lab=X0}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l82 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MDP0 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MDP0 L=0.3 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {to VDD while the bit is low, same size as the TD switch} 660 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l83 lab=VDD}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l84 lab=DP0}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l85 lab=X0}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l86 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MT0 L=0.5 W=60 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {2 fingers of 30 um, 0.35 mA, so a step of the code moves the tank by about 7%} 460 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MT0 L=0.8 W=96 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4 fingers, 0.35 mA, so a step of the code moves the tank by about 7%} 460 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l87 lab=X0}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l88 lab=NBF}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l89 lab=VSS}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l90 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MSW1 L=0.15 W=26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MSW1 L=0.3 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {to TD, a small drop at 0.7 mA} 860 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l91 lab=TD}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l92 lab=SW1}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l93 lab=X1}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l94 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MDP1 L=0.15 W=26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MDP1 L=0.3 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {to VDD while the bit is low, same size as the TD switch} 1060 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l95 lab=VDD}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l96 lab=DP1}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l97 lab=X1}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l98 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MT1 L=0.5 W=120 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {4 fingers of 30 um, 0.7 mA, so a step of the code moves the tank by about 7%} 860 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MT1 L=0.8 W=192 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {8 fingers, 0.7 mA, so a step of the code moves the tank by about 7%} 860 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 170 0 1 {name=l99 lab=X1}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l100 lab=NBF}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l101 lab=VSS}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l102 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MSW2 L=0.15 W=52 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MSW2 L=0.3 W=96 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {to TD, a small drop at 1.4 mA} 1260 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l103 lab=TD}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l104 lab=SW2}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l105 lab=X2}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l106 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MDP2 L=0.15 W=52 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MDP2 L=0.3 W=96 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {to VDD while the bit is low, same size as the TD switch} 1460 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l107 lab=VDD}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l108 lab=DP2}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l109 lab=X2}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l110 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MT2 L=0.5 W=240 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {8 fingers of 30 um, 1.4 mA, so a step of the code moves the tank by about 7%} 1260 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MT2 L=0.8 W=384 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {16 fingers, 1.4 mA, so a step of the code moves the tank by about 7%} 1260 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 170 0 1 {name=l111 lab=X2}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l112 lab=NBF}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l113 lab=VSS}

@@ -10,7 +10,7 @@ P = dict(
     var_w=1600, var_nf=800, var_l=0.26, var_cap=30.7, var_cap_mf=4, var_res_w=1.41, var_res_l=3.5,
     trim=16.4, trim_mf=1,
     lsb_cap=15.55, msb_cap=22.1, lsb_sw=240, msb_sw=480, bank_res_l=21,
-    ctail_mf=6, cfilt_mf=3, rfilt_l=62,
+    ctail_mf=6, cfilt_mf=3, rfilt_l=310, mirror_l=0.8, mirror_finger=24, ckick=15.5,
 )
 
 
@@ -64,8 +64,13 @@ def tail(p):
           "feeds the copy, drain held at NBIAS to match MPM's")
     s.mos("pfet_01v8_lvt", "MPM", 400, -1000, 140, 1, 14, "NREF", "NPG", "VDD", "VDD",
           "fourteen fingers of MPD's, 350 uA, so every leg runs 7/6 of its nominal current")
-    s.mos("nfet_01v8", "MNREF", 600, -1000, 60, 0.5, 2, "NREF", "NREF", "VSS", "VSS",
-          "two 30 um fingers at the legs' 5 uA/um, one drain strip at the centre of the mirror row")
+    # The mirror runs at L 0.8 um and 1.6 times the width of the first cut, which cuts the legs' own
+    # flicker 2.6 times at the same W/L. The base leg then just fits the model's 1010 um width
+    # limit, which the folded extraction also meets. Fingers of 24 um keep the single mirror row
+    # within 15 um of its guard ring.
+    length, finger = p["mirror_l"], p["mirror_finger"]
+    s.mos("nfet_01v8", "MNREF", 600, -1000, 4 * finger, length, 4, "NREF", "NREF", "VSS", "VSS",
+          "four fingers at the legs' current density, at the centre of the mirror row")
     s.mos("nfet_01v8", "MOT", 0, -1300, 2, 0.5, 2, "NT", "NBIAS", "VSS", "VSS", "amplifier tail, two unit fingers, 10 uA")
     s.mos("nfet_01v8_lvt", "MIA", 200, -1300, 4, 1, 1, "NA", "NC", "NT", "VSS",
           "lvt leaves the tail 0.18 V at ss")
@@ -75,7 +80,8 @@ def tail(p):
     s.cap("CC", 600, -1300, 20, 20, 1, "NPG", "NC", "0.8 pF Miller cap across MPD, a 10% IREF step settles with 5% overshoot or less")
 
     s.res("RFILT", 400, -400, 0.35, p["rfilt_l"], "NREF", "NBF", "VSS",
-          "about 62 kohm, pole near 50 kHz with CFILT, the MOS caps and the leg gates, so the reference copy's flicker stays off the tank")
+          "about 300 kohm in ten 31 um segments, pole near 9 kHz with CFILT, the MOS caps and the leg gates; "
+          "the reference copy's flicker and RFILT's own noise stay off the tank at 1 MHz")
     s.cap("CFILT", 600, -400, 30, 30, p["cfilt_mf"], "NBF", "VSS", "5.5 pF, stays charged while EN is low")
     # TD moves by tens of millivolts with each code step and reaches the filtered gate through
     # the legs' gate-drain capacitance. The node is made about six times larger, so the kick shrinks
@@ -86,28 +92,30 @@ def tail(p):
     s.cap("CTAIL", 800, -400, 30, 30, p["ctail_mf"], "TD", "VSS", "11 pF, shunts the tail noise at 2f0")
     # The leg drains rise as EN turns the legs on and pull the filtered gate up through Cgd, which
     # the filter would take microseconds to recover. ENB falls at the same edge and pulls it back.
-    s.cap("CKICK", 1000, -400, 9.22, 9.22, 1, "NBF", "ENB",
-          "0.17 pF, cancels the leg charge step on NBF within 5% at every corner; bottom plate on the logic net")
+    s.cap("CKICK", 1000, -400, p["ckick"], p["ckick"], 1, "NBF", "ENB",
+          "cancels the leg charge step on NBF within 5% at every corner; bottom plate on the logic net")
 
     s.text("BASE LEG", 0, -160)
-    s.mos("nfet_01v8", "MSWB", 0, 0, 120, 0.15, 4, "TD", "SWB", "XB", "VSS",
-          "switch in four 30 um fingers, a small drop at its 3.5 mA")
-    s.mos("nfet_01v8", "MTB", 0, 200, 600, 0.5, 20, "XB", "NBF", "VSS", "VSS",
-          "20 fingers of 30 um, ten times MNREF, 3.5 mA, start-up loop gain and the CODE 0 amplitude")
+    # Switches in 6 um fingers at the mirror's current a finger, so that every strip stays within
+    # its metal's current limit. L 0.3 keeps the generator's gate contacts on top.
+    s.mos("nfet_01v8", "MSWB", 0, 0, 240, 0.3, 40, "TD", "SWB", "XB", "VSS",
+          "a small drop at its 3.5 mA, the W/L of 120/0.15")
+    s.mos("nfet_01v8", "MTB", 0, 200, 40 * finger, length, 40, "XB", "NBF", "VSS", "VSS",
+          "ten times MNREF, 3.5 mA, start-up loop gain and the CODE 0 amplitude; under the model's 1010 um bin limit")
 
     # Code legs steer their current to TD or to VDD, so that a code step never moves the
     # mirror's drain and kicks the filtered gate, which would take microseconds to recover.
     s.text("STEERED CODE LEGS", 400, -160)
     x = 400
-    for bit, (switch, switch_fingers) in enumerate(((12, 1), (26, 1), (52, 2))):
-        fingers = 2 << bit
+    for bit in range(3):
+        fingers = 4 << bit
         current = 0.35 * (1 << bit)
-        s.mos("nfet_01v8", f"MSW{bit}", x, 0, switch, 0.15, switch_fingers, "TD", f"SW{bit}", f"X{bit}", "VSS",
+        s.mos("nfet_01v8", f"MSW{bit}", x, 0, 6 * fingers, 0.3, fingers, "TD", f"SW{bit}", f"X{bit}", "VSS",
               f"to TD, a small drop at {current:g} mA")
-        s.mos("nfet_01v8", f"MDP{bit}", x + 200, 0, switch, 0.15, switch_fingers, "VDD", f"DP{bit}", f"X{bit}", "VSS",
+        s.mos("nfet_01v8", f"MDP{bit}", x + 200, 0, 6 * fingers, 0.3, fingers, "VDD", f"DP{bit}", f"X{bit}", "VSS",
               "to VDD while the bit is low, same size as the TD switch")
-        s.mos("nfet_01v8", f"MT{bit}", x, 200, 30 * fingers, 0.5, fingers, f"X{bit}", "NBF", "VSS", "VSS",
-              f"{fingers} fingers of 30 um, {current:g} mA, so a step of the code moves the tank by about 7%")
+        s.mos("nfet_01v8", f"MT{bit}", x, 200, finger * fingers, length, fingers, f"X{bit}", "NBF", "VSS", "VSS",
+              f"{fingers} fingers, {current:g} mA, so a step of the code moves the tank by about 7%")
         x += 400
 
     s.text("ENABLE AND CODE LOGIC", 0, 440)
