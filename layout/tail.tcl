@@ -254,6 +254,15 @@ for {set channel 0} {$channel < $channels} {incr channel} {
     }
 }
 
+# Both switches of a code leg reach its node, but only one conducts, so no track of the node
+# carries more than the leg's own strips in the mirror's channel.
+foreach net {XB X0 X1 X2} {
+    set leg $track_current(upper,2,$net)
+    foreach key $net_tracks($net) {
+        set track_current($key) [expr {min($track_current($key), $leg)}]
+    }
+}
+
 # Strips that carry current get via1 arrays of three cuts, so their tracks are at least 0.96 um
 # tall. A track is sized for the whole current of its net in its channel.
 proc track_height {current} {
@@ -589,8 +598,10 @@ foreach units $mim_rows {
 
 # Ctail's metal5 sheet and its landings on the TD spine, one a row, each placed clear of the
 # metal4 lines that cross the spines.
+# Each landing's metal4 runs on over the next spines, which are metal3, for more via4 cuts.
 set half [expr {$spine_width(TD) / 2.0}]
-set sheet_right [expr {$spine_x(TD) + $half + 1.0}]
+set landing_right [expr {$spine_x(TD) + $half + 6.0}]
+set sheet_right [expr {$landing_right + 0.5}]
 draw_rect metal5 $ctail_left $ctail_low $sheet_right $ctail_high
 set landings {}
 foreach cy $ctail_rows {
@@ -606,9 +617,9 @@ foreach cy $ctail_rows {
     if {!$clear} { error "no room for Ctail's landing near y = $cy" }
     set x1 [expr {$spine_x(TD) - $half}]
     set x2 [expr {$spine_x(TD) + $half}]
-    draw_rect metal4 $x1 [expr {$land - 4.0}] $x2 [expr {$land + 4.0}]
+    draw_rect metal4 $x1 [expr {$land - 4.0}] $landing_right [expr {$land + 4.0}]
     draw_rect via3 [expr {$x1 + 0.05}] [expr {$land - 3.9}] [expr {$x2 - 0.05}] [expr {$land + 3.9}]
-    draw_rect via4 [expr {$x1 + 0.2}] [expr {$land - 3.8}] [expr {$x2 - 0.2}] [expr {$land + 3.8}]
+    draw_rect via4 [expr {$x1 + 0.2}] [expr {$land - 3.8}] [expr {$landing_right - 0.2}] [expr {$land + 3.8}]
     reach TD $land
     lappend landings $land
 }
