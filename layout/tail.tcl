@@ -448,7 +448,7 @@ foreach key [array names track] {
             set vx1 [expr {$spine_x($net) - $half + 0.04}]
             set vx2 [expr {$spine_x($net) + $half - 0.04}]
             draw_rect via2 $vx1 $bottom $vx2 [expr {$bottom + $tall}]
-            path_cuts "$net track $part $channel via2" via2 $vx1 $bottom $vx2 [expr {$bottom + $tall}] \
+            path_cuts "$net track channel $channel via2" via2 $vx1 $bottom $vx2 [expr {$bottom + $tall}] \
                 [cut_count via2 [expr {$vx2 - $vx1}] $tall] $current
         } else {
             draw_square via2 $spine_x($net) $ty 0.16
@@ -459,7 +459,7 @@ foreach key [array names track] {
     draw_rect metal2 $left $bottom $right [expr {$bottom + $tall}]
     if {$current > 0} {
         set middle [expr {$bottom + $tall / 2.0}]
-        path_track "$net track $part $channel" met2 [expr {$left + 0.01}] $middle [expr {$right - 0.01}] $middle $tall $current
+        path_track "$net track channel $channel" met2 [expr {$left + 0.01}] $middle [expr {$right - 0.01}] $middle $tall $current
     }
 }
 
