@@ -123,7 +123,7 @@ T {11 pF, shunts the tail noise at 2f0} 840 -420 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 800 -430 0 0 {name=l67 lab=TD}
 C {devices/lab_pin.sym} 800 -370 0 0 {name=l68 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=CKICK W=15.5 L=15.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {cancels the leg charge step on NBF within 5% at every corner; bottom plate on the logic net} 1040 -420 0 0 0.2 0.2 {}
+T {0.48 pF, cancels the leg charge step on NBF within 5% at every corner; bottom plate on the logic net} 1040 -420 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1000 -430 0 0 {name=l69 lab=NBF}
 C {devices/lab_pin.sym} 1000 -370 0 0 {name=l70 lab=ENB}
 T {BASE LEG} 0 -160 0 0 0.3 0.3 {}

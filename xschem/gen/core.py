@@ -93,7 +93,7 @@ def tail(p):
     # The leg drains rise as EN turns the legs on and pull the filtered gate up through Cgd, which
     # the filter would take microseconds to recover. ENB falls at the same edge and pulls it back.
     s.cap("CKICK", 1000, -400, p["ckick"], p["ckick"], 1, "NBF", "ENB",
-          "cancels the leg charge step on NBF within 5% at every corner; bottom plate on the logic net")
+          "0.48 pF, cancels the leg charge step on NBF within 5% at every corner; bottom plate on the logic net")
 
     s.text("BASE LEG", 0, -160)
     # Switches in 6 um fingers at the mirror's current a finger, so that every strip stays within
