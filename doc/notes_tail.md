@@ -38,6 +38,15 @@ At tt the built tail's noise power is now 44% from the base leg's own flicker, 3
 legs, 18% from RFILT and 6% from the reference copy (MREF and MCOPY). More filter alone gains
 little from here, and the next step is longer legs.
 
+## Phase noise on the model bench
+
+`signoff sim signoff/mbaro_tank.toml model --corner tt` on the drawn tail (2026-12-24) gives
+-115.73 dBc/Hz. The worst point has moved to BAND 0, CODE 0 at the band's steepest tuning, where
+the varactor resistors' FM term (-117.15 dBc/Hz, Kv -657 MHz/V) sets the total and the tail's FM
+term is -129.2. At the old worst point (BAND 0, CODE 7, VTUNE 0.2 V) the tail's noise at the tank
+is 123.9 pA/rtHz against 267, its FM term -118.3 dBc/Hz, and the total -116.6 against -111.3.
+The filter benefit reads 0.74 dB. The bench took 297 s of CPU.
+
 ## Costs
 
 | Check | Run (2026-12-24) | Before | Now | Limit |
@@ -46,6 +55,8 @@ little from here, and the next step is longer legs.
 | Current into TD, CODE 0 / CODE 7 | `tail`, tt | 3.538 / 5.988 mA | 3.552 / 6.020 mA | |
 | Enable kick 300 ns after EN | `tail`, tt / ss / ff | 2.2 / 0.1 / 3.6% (ss and ff from the design notes) | 0.5 / -3.4 / 4.4% | 5% |
 | Start-up t90 | `startup`, ss | 11.3 ns | 14.5 ns | 250 ns |
+| Flag code found and shifted out | `macro`, tt | 4, 4 | 4, 4 | |
+| Output power, HD2 | `macro`, tt | -8.32 dBm, -27.6 dBc | -8.44 dBm, -27.8 dBc | -15 dBm, -20 dBc |
 | Current into TD at CODE 7, TD 0.67 V against 0.80 V | own DC run, ss | 99.6% | 99.6% | |
 | Same, TD 0.40 V | own DC run, ss | 95.9% | 97.1% | |
 
@@ -123,4 +134,5 @@ With the quieter tail, the old fault (the four MOS capacitors' gates on VSS) rai
 noise only to 250 pA/rtHz at tt (own .noise run, schematic), about what the first tail gave, and
 the estimate would stay inside -108 dBc/Hz. tests/faults/tail_filter_caps.patch now ties the legs'
 gates to NREF, ahead of the filter, in the generator, the schematic and the layout alike. The
-tail's noise is then 3.1 nA/rtHz at tt.
+tail's noise is then 3.1 nA/rtHz at tt, and with the patch applied the model bench gives
+-89.65 dBc/Hz at tt (3.3 nA/rtHz at the worst point) while LVS still matches (2026-12-24).
