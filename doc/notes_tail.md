@@ -40,12 +40,22 @@ little from here, and the next step is longer legs.
 
 ## Phase noise on the model bench
 
-`signoff sim signoff/mbaro_tank.toml model --corner tt` on the drawn tail (2026-12-24) gives
--115.73 dBc/Hz. The worst point has moved to BAND 0, CODE 0 at the band's steepest tuning, where
-the varactor resistors' FM term (-117.15 dBc/Hz, Kv -657 MHz/V) sets the total and the tail's FM
-term is -129.2. At the old worst point (BAND 0, CODE 7, VTUNE 0.2 V) the tail's noise at the tank
-is 123.9 pA/rtHz against 267, its FM term -118.3 dBc/Hz, and the total -116.6 against -111.3.
-The filter benefit reads 0.74 dB. The bench took 297 s of CPU.
+The first tail and the new one were both run on this branch's model bench
+(`signoff sim signoff/mbaro_tank.toml model --corner C`, 2026-12-24), the first tail at tt only.
+Its ss and ff figures are those of doc/attempts/phase_noise.md.
+
+| Corner | pn_1mhz_dbc, first / new | Worst point, new | Tail noise at BAND 0, CODE 7, 0.2 V, first / new | Tail FM term there, first / new |
+|---|---|---|---|---|
+| tt | -111.31 / -115.73 | BAND 0, CODE 0, steepest tune | 267.1 / 123.9 pA/rtHz | -111.74 / -118.32 dBc/Hz |
+| ss | -111.29 / -114.99 | not recorded, varactor FM term -115.84 dBc/Hz | 261 / 125.4 pA/rtHz | not rerun / -117.75 dBc/Hz |
+| ff | -113.23 / -116.13 | BAND 0, CODE 0, steepest tune | 268 / 121.4 pA/rtHz | not rerun / -121.05 dBc/Hz |
+
+At tt and ff the worst point has moved to BAND 0, CODE 0 at the band's steepest tuning, where
+the varactor resistors' FM term sets the total (-117.15 dBc/Hz at tt with Kv -657 MHz/V, -118.11
+at ff) and the tail's FM term is -129 dBc/Hz or lower. At ss the worst point's varactor term is
+-115.84 dBc/Hz and its tail term -139.0. At BAND 0, CODE 7, 0.2 V the total
+is now -116.6 at tt, -116.7 at ss and -117.5 at ff. The filter benefit reads 0.74, 0.60 and 0.96 dB.
+The bench took 297 s of CPU at tt and 365 s at ff.
 
 ## Costs
 
@@ -57,8 +67,13 @@ The filter benefit reads 0.74 dB. The bench took 297 s of CPU.
 | Start-up t90 | `startup`, ss | 11.3 ns | 14.5 ns | 250 ns |
 | Flag code found and shifted out | `macro`, tt | 4, 4 | 4, 4 | |
 | Output power, HD2 | `macro`, tt | -8.32 dBm, -27.6 dBc | -8.44 dBm, -27.8 dBc | -15 dBm, -20 dBc |
+| Flag code found and shifted out, output power, HD2 | `macro`, ss | not rerun | 4, 4, -9.64 dBm, -27.3 dBc | |
 | Current into TD at CODE 7, TD 0.67 V against 0.80 V | own DC run, ss | 99.6% | 99.6% | |
 | Same, TD 0.40 V | own DC run, ss | 95.9% | 97.1% | |
+
+The macro bench took 13.6 CPU minutes at tt and 16.9 at ss. Its static holds read CODE 3 at
+327.2 mV coming from CODE 0 and CODE 7 and 329.2 mV coming from CODE 2 at tt, 1.9 mV apart
+against about 25 mV a code step.
 
 The longer legs have more output resistance, so the tail's compliance did not suffer. The enable
 kick now decays with the filter's time constant of about 18 us instead of 3 us, so the residual
