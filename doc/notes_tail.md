@@ -34,9 +34,9 @@ width, so the base leg (40 fingers of 24 um, 960 um) sets k at 1.6. A longer leg
 second base leg with its own switch. Source degeneration was not tried, because it costs TD
 headroom at ss and the two levers above reached the 6 dB aim.
 
-At tt the built tail's noise power is now 44% from the base leg's own flicker, 31% from the code
-legs, 18% from RFILT and 6% from the reference copy (MREF and MCOPY). More filter alone gains
-little from here, and the next step is longer legs.
+At tt the built tail's noise power is now 44% from the base leg's own noise (mostly flicker),
+31% from the code legs, 18% from RFILT and 6% from the reference copy (MREF and MCOPY). More
+filter alone gains little from here, and the next step is longer legs.
 
 ## Phase noise on the model bench
 
@@ -99,7 +99,7 @@ spine for every track of a port net or the largest track of an inner net, with v
 as the track. The VSS and TD spines are the first two on the left.
 
 Ctail is six 30 um units in the two columns of the MIM block next to the spines, three rows of two,
-each row with a CFILT unit on its left. Each Ctail top plate has a via4 array of 306 cuts to a
+each row with a CFILT unit on its left. CC and CKICK form the bottom row. Each Ctail top plate has a via4 array of 306 cuts to a
 metal5 sheet of 82 by 114 um, which lands on the TD spine at each row through 133 via3 and 25
 via4 cuts. The bottom plates of a row share one metal3 sheet, 30.4 um tall, that runs into the
 VSS spine. The TD port label sits on the middle landing.
