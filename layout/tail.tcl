@@ -15,8 +15,9 @@ proc draw_square {layer x y half} {
 
 # CURRENT LIMITS
 # The kit's DC limits at 90 C (sky130_fd_sc_hd__max.tlef) derated to 125 C by Black's equation
-# with n = 2 and Ea = 0.8 eV, a factor of 0.32: mA per um of width, or mA per cut.
-set derate 0.32
+# with n = 2 and Ea = 0.8 eV, a factor of 0.325 (design/current/limits.csv): mA per um of width,
+# or mA per cut.
+set derate 0.325
 array set per_um [list met1 [expr {2.8 * $derate}] met2 [expr {2.8 * $derate}] met3 [expr {6.8 * $derate}] \
     met4 [expr {6.8 * $derate}] met5 [expr {10.17 * $derate}]]
 array set per_cut [list mcon [expr {0.36 * $derate}] via [expr {0.29 * $derate}] via2 [expr {0.48 * $derate}] \

@@ -351,3 +351,14 @@ def test_narrowed_cs_trunk_is_caught(tmp_path):
     failures = check_cell(CURRENT / "pair.csv", tmp_path / "pair.gds", read_limits(CURRENT / "limits.csv"))
     assert any(" cs_m4 (met4): 2.400 um drawn, 3.200 um listed" in failure for failure in failures)
     assert all("cs_m4" in failure for failure in failures)
+
+
+# The tail's table is written by layout/tail.tcl as it draws, and committed as a copy.
+GENERATED = ("tail",)
+
+
+@pytest.mark.parametrize("cell", GENERATED)
+def test_a_generated_table_is_the_one_its_layout_wrote(cell):
+    built = ROOT / "build" / "layout" / f"{cell}.paths.csv"
+    assert built.is_file(), f"{built} is missing (make layout)"
+    assert (ROOT / "design" / "current" / f"{cell}.csv").read_text() == built.read_text()
