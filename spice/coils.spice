@@ -13,9 +13,9 @@ k1 l1 l2 0.5
 .ends tankcoil
 
 * FILTER COIL
-* 4.79 nH resonates at 4.8 GHz with the 0.23 pF that the drawn pair puts on CS (its
-* Cgs and Csb, dummies and wiring, the mean of the balanced and switched states, with
-* 15 fF of routing to the coil). Series R of 18.1 ohm sets Q 8 there.
+* 4.79 nH was sized for 4.8 GHz with the 0.23 pF that the first drawn pair put on CS. With
+* the pair's gate resistance in the core the filter sits near 5.0 GHz at tt over the cycle
+* (design notes, filter in every band). Series R of 18.1 ohm sets Q 8 there.
 .subckt filtercoil A B
 l1 A mid 4.79n
 r1 mid B 18.1
