@@ -827,7 +827,10 @@ design/runs.toml on 2026-12-24 with the resistors at 1.08 and 0.55 kohm:
      - -7.75
 
 The amplitude falls by about 5% and the output power by 0.3 dB. The lowest amplitude stays
-above the detector's 0.4 V, and the highest, at ff, comes back under its 1.2 V.
+above the detector's 0.4 V, and the highest, at ff, comes back under its 1.2 V: with the quieter
+tail and the redrawn pair as well, the macro bench reads 1.116 V at CODE 7, BAND 0 and 0.548 V at
+CODE 0, BAND 3 at ff (``signoff sim signoff/mbaro_tank.toml macro --corner ff`` on commit a706abf,
+2026-12-24), against 1.204 V before, which had stood on the pending list as an open case.
 
 Output power at slow and hot
 ----------------------------

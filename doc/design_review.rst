@@ -268,3 +268,83 @@ core unless they say otherwise. The design notes give each run in full.
      - weakens phase_noise_typical and filter_benefit
      - 32 phases over the cycle, with the 8, 16 and 32 phase results printed.
      - Model bench output: F is 4.13, 2.79 and 2.75 at 8, 16 and 32 phases at the worst tt point.
+
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+The runs named below were made on 2026-12-24 with ``signoff sim signoff/mbaro_tank.toml BENCH
+--corner C`` unless another command is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 26 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R22
+     - df/dI read as a chord across drives that did not bracket every code's amplitude.
+     - wrong figure on the main row
+     - Drives every 0.05 V, added until two adjacent ones bracket each code's amplitude, a local
+       fit between them, and a stop when none do.
+     - The model bench prints each amplitude with its drive range (0.9456 V between 0.90 and
+       0.95 V at the baseline's worst tt point, df/dI -10.8 GHz/A against -13.7 before).
+       tests/test_model_noise.py holds an amplitude outside its drives to an error.
+   * - R23
+     - Kv at VTUNE 0.2 V read from the table's first grid point.
+     - wrong figure on the main row
+     - Kv from driven runs 10 mV apart at the point's own amplitude.
+     - The model bench prints both (baseline worst tt point: -311 driven, -230 from the table).
+   * - R24
+     - The shorted filter reused the filtered point's tank, and CS followed the tank in every
+       frozen .op.
+     - stretch row measured wrongly
+     - The shorted core gets its own driven runs and frozen .noise at all 32 points, and each
+       frozen phase holds CS and TD at their driven waveform through a 1 H choke.
+     - filter_benefit row at every corner, with the least per-point benefit and each band's
+       printed. It is 1.52 dB at tt on the baseline and -0.03 dB on the built design, which
+       misses the stretch (signoff/pending).
+   * - R25
+     - The tail's 1 MHz noise (267 pA/rtHz) set the total at every corner.
+     - misses the stretch row
+     - Mirror at L 0.8 um with 1.6 times the width, gate filter of 310 kohm (pole near 9 kHz),
+       enable-kick MIM retuned; the varactor bias resistors halved for the varactor term (R32).
+     - phase_noise -116.87, -117.00 and -116.24 dBc/Hz at tt, ss and ff, so the stretch row
+       holds at tt; tail noise 93 pA/rtHz at the worst tt point. Macro search found the flag
+       code at tt and ss, start-up 14.5 ns at ss, supply 11.92 mA at tt.
+   * - R26
+     - The phase-noise plot scaled every term as 1/f^2.
+     - misleading plot
+     - The low-offset .noise runs sweep 10 kHz to 10 MHz at the worst point, and each FM term is
+       plotted from its own density, the Leeson terms as 1/f^2. The caption gives the offsets.
+     - tests/test_datasheet.py; the datasheet is generated from the last CI run.
+   * - R27
+     - The 6 mA tail path ran in 0.32 um of m2 with single vias, and Ctail hung on long thin m4.
+     - fails in the field, weakens the filter
+     - Every DC path of the tail and pair sized from the kit's limits derated to 125 C (factor
+       0.325), with via arrays, and Ctail on a metal5 sheet landing on the TD spine (about 0.07
+       ohm in series, against 2.8).
+     - design/current/*.csv and tests/test_current_paths.py, which reads the GDS and fails on a
+       narrower track or fewer cuts, with a narrowed CS trunk as its failing case. The tightest
+       paths sit at 95% of their limits.
+   * - R28
+     - The pair's gate fingers were contacted at one end, about 25 ohm a device, in no netlist.
+     - phase noise optimistic
+     - Gates contacted at both ends, brought out on GP and GN, and joined to the tank through
+       11 ohm resistors in spice/core.spice, which make noise.
+     - Frozen-phase F at the worst tt point: 2.75 before, 2.94 with 11 ohm, 3.38 with 28 ohm
+       (design notes, Pair: gates, currents and the filter in every band).
+   * - R31
+     - .ci/run did not install matplotlib.
+     - blocks CI on a fresh machine
+     - .ci/run installs it.
+     - The CI run of this landing, in a clean clone with an empty HOME.
+   * - R32
+     - Once the tail term fell, the varactor FM term at BAND 0, CODE 0, steepest tune, set
+       -115.9 (tt) and -114.9 dBc/Hz (ss).
+     - likely misses the target
+     - Varactor bias resistors halved to 0.55 kohm, at about 5% of amplitude.
+     - The varactor FM term at the ss worst point (BAND 0, CODE 0, 0.58 V) is -118.8 dBc/Hz and
+       the total -117.0 (model bench at ss).
