@@ -2091,3 +2091,18 @@ All on 2026-12-24 in this worktree.
      - ss_lv_hot (ss, 1.62 V, 125 C)
      - CODE 0, BAND 3 at 0.481 V and -12.1 dBm, HD2 at CODE 7, BAND 0 -24.3 dBc (margins -13 dBm and -23 dBc)
 
+
+Band tracking not built
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The outer bands do see the fixed filter off tune: 2f0 lies 9.5% above it in BAND 0 at 0.2 V and
+12 to 14% below it in BAND 3 at 0.8 and 1.4 V. On the corrected estimate, though, the filter's
+benefit is -0.03, -0.95, -1.85 and -2.04 dB in BAND 0 to 3 at tt, so the shorted core is as quiet
+as the filtered one or quieter in every band (model bench at tt on commit a706abf, 2026-12-24).
+With the coil set to 4.35 nH, which moves the filter about 5% up to the middle of BAND 0's 2f0,
+the benefit is -0.08, -0.99, -1.90 and -2.08 dB and the total -116.82 dBc/Hz (same bench, with
+spice/coils.spice changed for the run only). The benefit barely moves with the filter's tuning,
+because the pair's Leeson term sets the worst point and the shorted core oscillates larger. A
+capacitance switched by BAND would retune the filter by a band, not by the 10 to 14% that VTUNE
+moves 2f0 within one, and could not raise the worst band's benefit by more than this, so band
+tracking was not built.

@@ -113,3 +113,14 @@ The costs were checked with `signoff sim` on 2026-12-24: supply current 11.92 mA
 13), enable kick 0.5, -3.4 and 4.4% at tt, ss and ff, start-up 14.5 ns at ss, and the macro
 bench's search found and shifted out the flag code at tt and ss (design notes, Tail, second
 pass).
+
+## The filter benefit
+
+The filter_benefit stretch row (3 dB, every corner) is missed. With the corrected estimate it was
+1.52, 2.88 and -0.12 dB at tt, ss and ff on the baseline, 2.52, 3.01 and 0.88 dB after attempt 2,
+and -0.03, 0.07 and -1.33 dB after attempt 3. A filter coil of 4.35 nH in place of 4.79 nH, which
+moves the filter about 5% up, gave -0.08 dB at tt (model bench on commit a706abf with the coil
+changed for the run only, 2026-12-24), so the benefit does not hinge on the filter's tuning.
+Once the tail's noise fell, the pair's Leeson term sets the worst point of both cores, and the
+shorted core's larger amplitude offsets the filter's lower noise factor. The row stays in
+signoff/pending with its figure.
