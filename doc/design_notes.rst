@@ -1066,6 +1066,19 @@ total moves by only 0.4 dB, because the tail-current FM term dominates, so the f
 stretch row is missed. The whole bench takes about 5 CPU minutes a corner, two ngspice runs at
 a time.
 
+The review of that estimate found three faults (design review R22 to R24), and the bench was
+corrected in the second pass. df/dI now comes from a local fit between driven amplitudes 0.05 V
+apart that bracket each code's own amplitude, and the bench stops when no pair of drives brackets
+it. Kv comes from driven runs 10 mV apart at the point's own amplitude, and both it and the
+table's value are printed. Each frozen phase holds CS and TD at their driven-run waveform through
+a 1 H choke, so the frozen phases cover the whole cycle. The core with its filter coil shorted
+has its own driven runs and frozen-phase noise at all 32 points, at 16 phases, with its worst
+point rerun at 32 to show that F has converged (4.33 against 4.37 at tt). Every resistor of the
+core must show noise in .noise, so the pair's new gate resistors are seen. The low-offset runs
+sweep 10 kHz to 10 MHz, and the datasheet plots each FM term from its own density. The corrected
+bench takes about 11 CPU minutes a corner. Its figures, before and after each circuit change,
+are in doc/attempts/phase_noise.md.
+
 Search on the model
 -------------------
 
