@@ -947,6 +947,12 @@ at ff is 2.223 GHz, inside the 2.266 GHz target (``signoff sim signoff/mbaro_tan
 not run at the crossings, because its bench sweeps its own supply at each corner's process
 and temperature.
 
+After the second pass on phase noise (the quieter tail, the redrawn pair and the halved varactor
+bias resistors) ``make crossings`` was run again on commit 068c4f9 (2026-12-24, 18 minutes of
+wall time with five benches side by side). Every row holds at every crossing. The closest are
+the top band edge, 2.631 GHz with high MIM and resistors at ff, the output power, -12.42 dBm at
+ss, 1.62 V, 125 C, and the start-up, 21.5 ns at the same crossing.
+
 Sequencer reset test and place and route
 ----------------------------------------
 
