@@ -133,5 +133,5 @@ carries a found bit and CODE[2:0], MSB first, one bit a clock, and DONE rises in
 | `benches/` | ngspice testbenches, one for each figure group of the specification |
 | `scripts/` | measurement code for what the decks can't do alone, the model, search and phase-noise benches and the datasheet generator, tested in `tests/` |
 | `signoff/` | sign-off configurations (the macro, kind models, and the drawn core, kind analog), the locked limits and the pending list |
-| `design/` | configuration of the runs made outside CI: crossings, tuning gain, gate noise, CS capacitance, varactor C-V, buffer |
+| `design/` | configuration of the runs made outside CI (crossings, tuning gain, gate noise, CS capacitance, the filter in every band, varactor C-V, buffer), and in `design/current/` the kit's derated current limits and each drawn path of the pair and tail |
 | `doc/` | datasheet, design notes, design review, attempts on missed rows, crossings table and layout pictures |
