@@ -29,30 +29,30 @@ out digitally, without an RF probe.
 The pair, tail, varactor and band bank are simulated from their extracted layouts, with the
 estimated series resistance of the tank's capacitor branches and the routing between the
 leaves. The buffer, detector and comparator are schematics with estimated wire loads. Every
-figure below comes from `bash .ci/run` in a clean clone on 2026-12-24 (commit e1c89c6), that
-is `signoff run` on both configurations, on ngspice 45 with the PDK's models. Both end in
-SIGNOFF PASS, with all four planted faults caught, in 1,537 s of wall time on 8 cores. The
-[datasheet](doc/datasheet.md) is generated from the run before it (commit f5be3f5, 1,783 s),
-whose figures agree with these to the digits shown.
+figure below comes from one run of `bash .ci/run` in a clean clone of commit 4b8bd8b beside
+the shared documents, with an empty HOME and without matplotlib installed beforehand, on
+2026-12-24: that is `signoff run` on both configurations, on ngspice 45 with the PDK's models.
+Both end in SIGNOFF PASS, with all four planted faults caught, in 1,533 s of wall time on 8
+cores. The [datasheet](doc/datasheet.md) is generated from the same run.
 
 | Row | Limit | tt | ss | ff | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Lowest frequency of the bands | at most 2.30 GHz | 2.148 | 2.079 | 2.223 | extracted core | tuning |
-| Highest frequency of the bands | at least 2.55 GHz | 2.745 | 2.734 | 2.743 | extracted core | tuning |
-| Smallest overlap of adjacent bands | at least 0 MHz | 162 | 172 | 130 | extracted core | tuning |
-| Coverage of 2.30 to 2.55 GHz, drawn core configuration | at least 0 MHz | 152 | 172 | 77 | extracted core | tuning |
-| Phase noise at 1 MHz, Leeson estimate | at most -108 dBc/Hz | -111.3 | -111.3 | -113.2 | model on the extracted core | model |
-| Phase noise at 1 MHz, stretch | at most -116 dBc/Hz, tt | -111.3 (missed) | | | model on the extracted core | model |
-| Filter benefit, stretch | at least 3 dB | 0.43 (missed) | 0.45 | 0.47 | model on the extracted core | model |
-| Model frequency against the transistors | at most 1% | 0.17 | 0.12 | 0.18 | model and extracted core | model |
-| Start-up, enable to 90% of the amplitude | at most 250 ns, ss | | 11.3 | | extracted core | startup |
-| Pushing at 0.8 V tune, 1.62 to 1.98 V | at most 50 MHz/V | 4.6 | 6.1 | 5.9 | extracted core | pushing |
+| Lowest frequency of the bands | at most 2.30 GHz | 2.142 | 2.074 | 2.217 | extracted core | tuning |
+| Highest frequency of the bands | at least 2.55 GHz | 2.738 | 2.726 | 2.735 | extracted core | tuning |
+| Smallest overlap of adjacent bands | at least 0 MHz | 162 | 171 | 130 | extracted core | tuning |
+| Coverage of 2.30 to 2.55 GHz, drawn core configuration | at least 0 MHz | 158 | 171 | 83 | extracted core | tuning |
+| Phase noise at 1 MHz, Leeson estimate | at most -108 dBc/Hz | -116.87 | -117.00 | -116.24 | model on the extracted core | model |
+| Phase noise at 1 MHz, stretch | at most -116 dBc/Hz, tt | -116.87 (met) | | | model on the extracted core | model |
+| Filter benefit, stretch | at least 3 dB | -0.03 (missed) | 0.07 | -1.33 | model on the extracted core | model |
+| Model frequency against the transistors | at most 1% | 0.20 | 0.18 | 0.20 | model and extracted core | model |
+| Start-up, enable to 90% of the amplitude | at most 250 ns, ss | | 15.6 | | extracted core | startup |
+| Pushing at 0.8 V tune, 1.62 to 1.98 V | at most 50 MHz/V | 3.1 | 3.9 | 4.9 | extracted core | pushing |
 | Detector against the peak amplitude, 0.4 to 1.2 V | at most 10% | 4.76 | 4.66 | 4.75 | schematic | detector |
 | Flag threshold error, 30 mismatch samples at 0.4 V | at most 10%, tt | 3.48 | | | schematic | flag |
 | Whole macro finds and shifts out the flag code | 1 | 1 | 1 | 1 | extracted core | macro |
-| Output power into 50 ohm, CODE 0, BAND 3 | at least -15 dBm | -8.3 | -9.5 | -7.7 | extracted core | macro |
-| Second harmonic, CODE 7, BAND 0 | at most -20 dBc | -27.6 | -27.1 | -27.0 | extracted core | macro |
-| Supply current at CODE 7 | at most 13 mA, tt | 12.05 | | | extracted core | supply |
+| Output power into 50 ohm, CODE 0, BAND 3 | at least -15 dBm | -8.8 | -9.9 | -8.1 | extracted core | macro |
+| Second harmonic, CODE 7, BAND 0 | at most -20 dBc | -28.3 | -27.7 | -27.6 | extracted core | macro |
+| Supply current at CODE 7 | at most 13 mA, tt | 11.91 | | | extracted core | supply |
 | Failed checks of the sequencer testbench | 0 | 0 | | | logic | sequencer |
 | Unknown outputs after reset in Icarus | 0 | 0 | | | logic | sequencer |
 | Failed full searches on the model | 0 | 0 | | | logic on the model | search |
@@ -60,18 +60,24 @@ whose figures agree with these to the digits shown.
 | Routing, antenna and DRC violations of the routed sequencer | 0 | 0 | | | routed logic | flow |
 
 The phase noise is a Leeson estimate from .noise at 32 frozen phases of the cycle, because
-ngspice has no periodic noise analysis. Its tank comes from driven runs of the extracted
-macro without its coil, and its largest term is the tail current's noise at 1 MHz through the
-frequency's dependence on the tail current. The two stretch rows are missed and are listed in
-`signoff/pending` with the reason. The drawn core's configuration (signoff/core.toml) has zero
-DRC errors in both decks and LVS matched for all four leaves. The tank amplitude is 0.54 V at
-CODE 0, BAND 3 and 1.09 V at CODE 7, BAND 0 at tt, 0.48 V and 0.98 V at ss, and 0.59 V and
-1.20 V at ff, where it sits 4 mV above the detector's range (an open case in the pending list).
+ngspice has no periodic noise analysis. Each judged point has its own operating point from
+driven runs of the extracted macro without its coil: the amplitude between two drives 0.05 V
+apart, Kv from two runs 10 mV apart and df/dI against the next code, all printed by the model
+bench. The worst point is BAND 0, CODE 0 at every corner (VTUNE 0.2 V at tt and ff, 0.58 V at
+ss), where the pair's Leeson term and the varactor bias resistors' FM term set the total; the
+tail's FM term lies 14 dB or more below it. The phase-noise stretch row holds at tt. The filter
+benefit is the shorted core's worst total less the filtered core's, each core at its own
+operating points; it misses its 3 dB stretch and is listed in `signoff/pending` with the reason.
+The shorted core runs at 16 frozen phases, and its worst point's F moved by at most 1.4% from
+16 to 32 phases in this run. The drawn core's configuration (signoff/core.toml) has zero DRC
+errors in both decks and LVS matched for all four leaves. Every DC path of the pair and tail is
+within the kit's current limits derated to 125 C (`design/current/`). The tank amplitude is
+0.49 V at CODE 0, BAND 3 and 1.01 V at CODE 7, BAND 0 at tt, 0.44 V and 0.90 V at ss, and
+0.55 V and 1.12 V at ff, inside the detector's range of 0.4 to 1.2 V.
 
 Outside CI, `make crossings` runs the short benches at five crossings of supply, temperature
-and passives, and every row holds there with the design's margins (doc/crossings.md, run
-before the gate filter resistor was lengthened). The design notes record each run with its
-command.
+and passives on commit 068c4f9, and every row holds there (doc/crossings.md). The design notes
+record each run with its command.
 
 ![Drawn varactor](doc/layout_varactor.png)
 
