@@ -1013,6 +1013,93 @@ the gates of the extracted varactor. Before this, the gate noise bench (``signof
 design/runs.toml varnoise --corner tt``) read an unnamed node and printed 0 for the drawn
 varactor, and it now gives 4.23 nV/rtHz, the noise of 1,078 ohm (2026-12-24).
 
+CI run time after the second phase-noise pass
+---------------------------------------------
+
+The CI run of commit 4b8bd8b (``bash .ci/run`` in a clean clone with an empty HOME, without
+matplotlib installed beforehand, 2026-12-24) took 1,533 s of wall time on 8 cores, within the
+30 minute aim. The CI run of commit c904512, with the same circuits, took about 40 minutes,
+with the macro bench's corners starting at about 620 s; what made it slower was not found.
+Both configurations ran side by side. The times below are read from the
+run folders' creation and last-write times in build/signoff/, and the model bench's CPU time
+from its own bench_cpu_s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Start to end (s)
+     - Run time, summed (s)
+   * - tuning (mbaro_tank)
+     - 3
+     - 0 to 129
+     - 368
+   * - model
+     - 3
+     - 0 to 373
+     - 1,109 wall, 1,326 CPU
+   * - pushing
+     - 3
+     - 0 to 373
+     - 823
+   * - startup
+     - 1
+     - 0 to 107
+     - 107
+   * - detector
+     - 3
+     - 127 to 157
+     - 47
+   * - flag
+     - 30
+     - 144 to 461
+     - 1,094
+   * - macro
+     - 3
+     - 431 to 1,058
+     - 1,844
+   * - supply
+     - 1
+     - 436 to 459
+     - 23
+   * - search
+     - 1
+     - 438 to 739
+     - 301
+   * - sequencer
+     - 1
+     - 438 to 439
+     - 1
+   * - flow
+     - 1
+     - 448 to 526
+     - 78
+   * - tuning (core)
+     - 3
+     - with the above
+     - 352
+   * - tail filter fault, model bench
+     - 3
+     - 452 s for the fault
+     - 1,226 CPU
+   * - detector and sequencer faults
+     - 2
+     - 22 and 2 s
+     - 24
+
+The spec phase of signoff/mbaro_tank.toml took 1,058 s and its fault phase 452 s. Counting each
+single-thread deck run at its wall time, which is at least its CPU time, and the model bench at
+its CPU time, the sum is about 7,900 s, or 132 CPU minutes. That counts the core's DRC, LVS
+and extraction at their wall time and the install, build and pytest (27 s of wall time
+together) at 8 threads; the flow's OpenROAD run is counted at its wall time, and its thread
+count was not read. The macro bench sets the length of the run: its corners start at 431 s,
+once the rows before it in the specification have started their corners (signoff starts them
+in the order of the rows, not of the bench list; moving the macro bench to the top of the list
+in 4b8bd8b did not change when it began, and the list was put back). In the fault phase the
+tail filter fault's three model corners ran two at a time, so ff began when tt and ss ended.
+
+
 Verilog-A model
 ---------------
 

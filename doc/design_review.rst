@@ -348,3 +348,17 @@ The runs named below were made on 2026-12-24 with ``signoff sim signoff/mbaro_ta
      - Varactor bias resistors halved to 0.55 kohm, at about 5% of amplitude.
      - The varactor FM term at the ss worst point (BAND 0, CODE 0, 0.58 V) is -118.8 dBc/Hz and
        the total -117.0 (model bench at ss).
+   * - R33
+     - CI time: the macro bench's corners queued behind the short benches, the tail filter fault
+       reran the model bench, and the shorted core's runs were paid twice.
+     - likely misses the 30 minute aim and 150 CPU minutes
+     - The shorted core runs at 16 frozen phases; its worst point is run again at 32 in every
+       run, and every shorted point goes to 32 phases if F moves by more than 5%. The tail
+       filter fault judges phase_noise alone. signoff starts the corners in the order of the
+       specification's rows, so the bench list's order does not move the macro bench (tried in
+       4b8bd8b and put back).
+     - CI run of 4b8bd8b in a clean clone, 2026-12-24: 1,533 s of wall time on 8 cores, within
+       the 30 minutes. The macro bench's corners ran from 431 to 1,058 s; the fault phase took
+       452 s. About 132 CPU minutes in all (design notes, CI run time after the second
+       phase-noise pass). The shorted core's worst F moved by 1.0%, 1.4% and 0.03% from 16 to
+       32 phases at tt, ss and ff.
