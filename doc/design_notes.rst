@@ -1099,6 +1099,11 @@ in the order of the rows, not of the bench list; moving the macro bench to the t
 in 4b8bd8b did not change when it began, and the list was put back). In the fault phase the
 tail filter fault's three model corners ran two at a time, so ff began when tt and ss ended.
 
+A CI run of the second pass, after the varactor bias resistors were shortened (2026-12-24),
+failed in signoff/core.toml's fault phase: tests/faults/layout_varactor_gate.patch no longer
+applied, because the gate riser in layout/varactor.tcl now follows the resistor's drawn length.
+The patch was written again against the new riser (commit a1a3815); with it the varactor stays
+DRC clean and LVS fails, and the CI run of 4b8bd8b caught it.
 
 Verilog-A model
 ---------------
