@@ -69,6 +69,9 @@ def test_fingers_fold_with_areas_kept_on_their_nets(tmp_path):
     assert "C0 P N 1.5f" in lines
     assert "C1 C VSS 0.25f" in lines
 
+    # 84.03 aF/um2 under the 10 um square MIM comes off the 9 fF between its plates
+    assert "C2 P T 0.597f" in lines
+
 
 def test_garbled_finger_fails(tmp_path, capsys):
     code, output = run(tmp_path, CASES / "fold_garbled.spice")
@@ -96,3 +99,58 @@ def test_cell_missing_from_schematic_fails(tmp_path):
     schematic.write_text(".subckt other P N\n.ends\n")
     code, _ = run(tmp_path, CASES / "fold_small.spice", schematic)
     assert code == 1
+
+
+def flat_with(tmp_path, old, new):
+    text = (CASES / "fold_small.spice").read_text()
+    assert old in text
+    flat = tmp_path / "flat.spice"
+    flat.write_text(text.replace(old, new))
+    return flat
+
+
+def test_mim_plates_with_less_than_the_overlap_fail(tmp_path, capsys):
+    code, output = run(tmp_path, flat_with(tmp_path, "C2 P T 9f", "C2 P T 5f"))
+    assert code == 1
+    assert "8.403 fF of Magic's overlap" in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_mim_with_no_capacitance_between_its_plates_fails(tmp_path):
+    code, _ = run(tmp_path, flat_with(tmp_path, "C2 P T 9f\n", ""))
+    assert code == 1
+
+
+def test_mim_size_not_in_um_fails(tmp_path, capsys):
+    code, _ = run(tmp_path, flat_with(tmp_path, "l=10 w=10", "l=10u w=10u"))
+    assert code == 1
+    assert "not in um" in capsys.readouterr().err
+
+
+def test_finger_width_unlike_the_schematic_fails(tmp_path, capsys):
+    schematic = tmp_path / "schematic.spice"
+    text = (CASES / "fold_schematic.spice").read_text()
+    schematic.write_text(text.replace("W=3 nf=1", "W=3.1 nf=1"))
+    code, output = run(tmp_path, CASES / "fold_small.spice", schematic)
+    assert code == 1
+    error = capsys.readouterr().err
+    assert "fingers of 3 um" in error
+    assert "1, 2, 3.1" in error
+    assert not output.exists()
+
+
+def test_finger_width_within_one_percent_passes(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    text = (CASES / "fold_schematic.spice").read_text()
+    schematic.write_text(text.replace("W=3 nf=1", "W=3.02 nf=1"))
+    code, _ = run(tmp_path, CASES / "fold_small.spice", schematic)
+    assert code == 0
+
+
+def test_schematic_device_with_no_width_fails(tmp_path, capsys):
+    schematic = tmp_path / "schematic.spice"
+    text = (CASES / "fold_schematic.spice").read_text()
+    schematic.write_text(text.replace("W=3 nf=1", "nf=1"))
+    code, _ = run(tmp_path, CASES / "fold_small.spice", schematic)
+    assert code == 1
+    assert "has no w" in capsys.readouterr().err

@@ -11,4 +11,5 @@ X6 P N C VSS sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.7 ps=3.5 w=3 l=0.15
 X7 T P sky130_fd_pr__cap_mim_m3_1 l=10 w=10
 C0 P N 1.5f
 C1 C VSS 0.25f $ **FLOATING
+C2 P T 9f
 .ends
