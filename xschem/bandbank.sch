@@ -19,8 +19,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CN0 W=15.55 L=15.55 MF=1 model
 T {0.23 pF differential step} 340 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l3 lab=SN0}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l4 lab=TANKN}
-C {sky130_fd_pr/nfet_01v8.sym} 150 150 0 0 {name=MS0 L=0.15 W=240 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {on resistance set the BAND 3 amplitude at ss 125 C, 0.34 V at a sixth of this width} 210 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 150 150 0 0 {name=MS0 L=0.15 W=240 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {on resistance set the BAND 3 amplitude at ss 125 C, 0.34 V at a sixth of this width; fingers of 24 um as drawn} 210 130 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 170 120 0 1 {name=l5 lab=SP0}
 C {devices/lab_pin.sym} 130 150 0 0 {name=l6 lab=G0}
 C {devices/lab_pin.sym} 170 180 0 1 {name=l7 lab=SN0}
@@ -67,8 +67,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=CN1 W=22.1 L=22.1 MF=1 model=
 T {0.46 pF differential step} 1140 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=l33 lab=SN1}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l34 lab=TANKN}
-C {sky130_fd_pr/nfet_01v8.sym} 950 150 0 0 {name=MS1 L=0.15 W=480 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {on resistance set the BAND 3 amplitude at ss 125 C, 0.34 V at a sixth of this width} 1010 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 950 150 0 0 {name=MS1 L=0.15 W=480 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {on resistance set the BAND 3 amplitude at ss 125 C, 0.34 V at a sixth of this width; fingers of 24 um as drawn} 1010 130 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 970 120 0 1 {name=l35 lab=SP1}
 C {devices/lab_pin.sym} 930 150 0 0 {name=l36 lab=G1}
 C {devices/lab_pin.sym} 970 180 0 1 {name=l37 lab=SN1}

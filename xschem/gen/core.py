@@ -160,8 +160,9 @@ def bandbank(p):
     for bit, cap, wsw, step in bits:
         s.cap(f"CP{bit}", x, 0, cap, cap, 1, f"SP{bit}", "TANKP", step)
         s.cap(f"CN{bit}", x + 300, 0, cap, cap, 1, f"SN{bit}", "TANKN", step)
-        s.mos("nfet_01v8", f"MS{bit}", x + 150, 150, wsw, 0.15, wsw // 4, f"SP{bit}", f"G{bit}", f"SN{bit}", "VSS",
-              "on resistance set the BAND 3 amplitude at ss 125 C, 0.34 V at a sixth of this width")
+        s.mos("nfet_01v8", f"MS{bit}", x + 150, 150, wsw, 0.15, wsw // 24, f"SP{bit}", f"G{bit}", f"SN{bit}", "VSS",
+              "on resistance set the BAND 3 amplitude at ss 125 C, 0.34 V at a sixth of this width; "
+              "fingers of 24 um as drawn")
         s.res(f"RP{bit}", x, 300, 0.35, p["bank_res_l"], f"SP{bit}", f"NB{bit}", "VSS",
               "20 kohm, holds the off switch at VDD under the swing")
         s.res(f"RN{bit}", x + 300, 300, 0.35, p["bank_res_l"], f"SN{bit}", f"NB{bit}", "VSS",
