@@ -290,11 +290,10 @@ tank capacitance, 23.1 fF on each side is to CS and 18.9 fF is between TANKP and
 Magic adds an m4 to m3 overlap capacitance of 84 aF/um2 under every MIM, in parallel with the
 MIM device. The capm plate shields m4 from m3 there, so we take this term as spurious. It is
 4.2 to 4.4% of each MIM: 317 fF of the varactor's 348 fF from TANK to gate, 40 fF of its
-126 fF from TANK to VSS, and 61 fF of the band bank's per side. It is left in, so that the
-extracted band plan errs low. With the first varactor a netlist without it held 396 fF of
-Magic's 965 fF and failed the rule that the project's extraction keeps at least half of
-Magic's capacitance. With the present one it would hold 954 fF of 1668 fF. By our estimate
-it lowers the top of BAND 0 by about 1.2% (35 MHz).
+126 fF from TANK to VSS, and 61 fF of the band bank's per side. At first it was left in, so
+that the extracted band plan would err low. At ff the binding band edge is the low one, which
+the extra capacitance flatters, so scripts/fold_fingers.py now drops it (see MIM overlap in
+the extraction, below).
 
 The bands of the drawn core are run with the three drawn leaves extracted, the tail from its
 schematic, and the estimated tank load cut from 151 to 20 fF (the 2% MIM part dropped, the
@@ -1012,6 +1011,64 @@ The varactor's gate columns now carry the labels VGP and VGN, so that the benche
 the gates of the extracted varactor. Before this, the gate noise bench (``signoff sim
 design/runs.toml varnoise --corner tt``) read an unnamed node and printed 0 for the drawn
 varactor, and it now gives 4.23 nV/rtHz, the noise of 1,078 ohm (2026-12-24).
+
+MIM overlap in the extraction
+-----------------------------
+
+Single MIMs of 5, 10, 20 and 40 um drawn with the kit's generator and extracted with
+layout/extract.tcl give a capacitance between the plates of exactly 84.03 aF/um2 of area (the
+tech file's m4 to m3 overlap) plus 28.5 aF/um of perimeter. scripts/fold_fingers.py takes the
+area term, 84.03 aF/um2 times W times L of each cap_mim_m3_1, off the capacitor between its
+two plates, and keeps the fringe. It stops with an error when the plates hold less than that,
+or when a MIM's size is not in um. What it drops from each leaf:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Dropped (fF)
+   * - pair
+     - 0
+   * - tail
+     - 734.4
+   * - varactor
+     - 678.8
+   * - bandbank
+     - 122.7
+
+signoff's pex item still passes on all four leaves (``signoff run signoff/core.toml --only
+pex,lvs``, 2026-12-24). The low band edge at ff moves up, as design review R29 expected
+(``signoff sim signoff/core.toml tuning --corner ff`` and ``signoff sim
+signoff/mbaro_tank.toml tuning --corner ff``, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row at ff
+     - With the overlap (CI run of 4b8bd8b)
+     - Without it
+   * - band_low (GHz)
+     - 2.217
+     - 2.245
+   * - band_high (GHz)
+     - 2.735
+     - 2.755
+   * - band_overlap (MHz)
+     - 130
+     - 133
+   * - core_coverage (MHz)
+     - 83.5
+     - 54.5
+
+Finger widths
+-------------
+
+signoff's LVS merges parallel fingers and compares W and L, so a schematic of 60 fingers of
+4 um matched a band bank switch drawn as 10 fingers of 24 um, although the two are different
+model bins. The band bank's schematic now carries the drawn fingers (10 and 20 of 24 um), and
+scripts/fold_fingers.py stops with an error when a folded device's finger width differs by
+more than 1% from every schematic device of its model and length. The other three leaves
+already matched. The benches simulate the extracted band bank, so no figure moves.
 
 CI run time after the second phase-noise pass
 ---------------------------------------------

@@ -336,6 +336,23 @@ The runs named below were made on 2026-12-24 with ``signoff sim signoff/mbaro_ta
        11 ohm resistors in spice/core.spice, which make noise.
      - Frozen-phase F at the worst tt point: 2.75 before, 2.94 with 11 ohm, 3.38 with 28 ohm
        (design notes, Pair: gates, currents and the filter in every band).
+   * - R29
+     - Magic's 84 aF/um2 of m4 to m3 overlap under every MIM was kept, which flatters the low
+       band edge where it binds at ff.
+     - check optimistic where it binds
+     - scripts/fold_fingers.py takes 84.03 aF/um2 times each MIM's area off the capacitance
+       between its plates (734, 679 and 123 fF from the tail, varactor and band bank).
+     - tests/test_fold_fingers.py. At ff band_low moves from 2.217 to 2.245 GHz and
+       core_coverage from 83.5 to 54.5 MHz (tuning bench of both configurations at ff).
+   * - R30
+     - The band bank's switches were drawn as 10 and 20 fingers of 24 um against a schematic of
+       60 and 120 fingers of 4 um, which LVS matched after merging.
+     - schematic and layout differ
+     - The schematic carries the drawn fingers, and the folding script stops when a folded
+       device's finger width differs by more than 1% from the schematic's at its model and
+       length.
+     - tests/test_fold_fingers.py holds a schematic finger 3% off to an error; make extract
+       passes on every drawn leaf.
    * - R31
      - .ci/run did not install matplotlib.
      - blocks CI on a fresh machine
