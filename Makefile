@@ -5,7 +5,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := pair tail varactor bandbank buffer detector comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN := pair tail varactor bandbank
+DRAWN := pair tail varactor bandbank detector
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export TMPDIR ?= /tmp
@@ -41,7 +41,7 @@ build/layout/bandbank.gds: layout/ring.tcl
 
 # All four leaves are signed off on this extraction, with their parallel fingers
 # folded, so that the benches above them stay fast.
-FOLDED := pair varactor bandbank tail
+FOLDED := pair varactor bandbank tail detector
 extract: $(FOLDED:%=build/layout/%.ext.spice)
 .SECONDARY: $(FOLDED:%=build/layout/%.flat.spice)
 
