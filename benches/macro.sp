@@ -4,7 +4,7 @@ MBARO-tank macro with its sequencer: output power, second harmonic, flag code se
 .include spice/core.spice
 .include spice/mbaro_tank.spice
 
-.param vtune=0.8 vb=1.0
+.param vtune=0.8 vtune_low=0.2 vb=1.0
 * The tester's VREF source spans VB + 0.15 V to VB + 0.45 V in 256 steps, set by its own search.
 .param threshold_low=0.15 threshold_span=0.3
 
@@ -12,7 +12,10 @@ MBARO-tank macro with its sequencer: output power, second harmonic, flag code se
 vdd vdd 0 {vdd}
 iiref vdd iref 25u
 riref vdd iref 10meg
-vtune_src vtune_src 0 {vtune}
+* VTUNE steps to the bottom of its range for a second power window at CODE 0, BAND 3,
+* the smallest tank amplitude, and is back at {vtune} at the band change. The window opens
+* 100 ns after the step, because VTUNE settles through the varactor bias with a 13 ns time constant.
+vtune_src vtune_src 0 pwl(0 {vtune} 160n {vtune} 161n {vtune_low} 359n {vtune_low} 360n {vtune})
 rtune vtune_src vtune 1k
 vb_src vb_src 0 {vb}
 rvb vb_src vb 1k
@@ -85,16 +88,20 @@ robs_fin fin 0 1meg
 + v(sdo) v(done) v(fc2) v(fc1) v(fc0) v(fseen) v(r2) v(r1) v(r0) v(found) v(early) v(fin)
 
 .control
-tran 1n 4.45u 0 6p
+tran 1n 4.65u 0 6p
 
-* RF windows: output power at CODE 0 BAND 3, second harmonic at CODE 7 BAND 0
+* RF windows: output power at CODE 0 BAND 3 at both VTUNE levels, second harmonic at CODE 7 BAND 0
 let index = vector(length(time))
 meas tran ipa find index at=60n
 meas tran ipb find index at=159n
-meas tran iha find index at=260n
-meas tran ihb find index at=359n
+meas tran ila find index at=260n
+meas tran ilb find index at=359n
+meas tran iha find index at=460n
+meas tran ihb find index at=559n
 let power_first = floor(ipa)
 let power_last = floor(ipb)
+let low_first = floor(ila)
+let low_last = floor(ilb)
 let harmonic_first = floor(iha)
 let harmonic_last = floor(ihb)
 setplot new
@@ -104,6 +111,13 @@ let loadn = tran1.v(loadn)[tran1.power_first,tran1.power_last]
 let tank = tran1.v(tankp)[tran1.power_first,tran1.power_last] - tran1.v(tankn)[tran1.power_first,tran1.power_last]
 setscale t
 wrdata macro_power.txt loadp loadn tank
+setplot new
+let t = tran1.time[tran1.low_first,tran1.low_last]
+let loadp = tran1.v(loadp)[tran1.low_first,tran1.low_last]
+let loadn = tran1.v(loadn)[tran1.low_first,tran1.low_last]
+let tank = tran1.v(tankp)[tran1.low_first,tran1.low_last] - tran1.v(tankn)[tran1.low_first,tran1.low_last]
+setscale t
+wrdata macro_power_low.txt loadp loadn tank
 setplot new
 let t = tran1.time[tran1.harmonic_first,tran1.harmonic_last]
 let loadp = tran1.v(loadp)[tran1.harmonic_first,tran1.harmonic_last]
@@ -129,7 +143,7 @@ linearize v(det) v(dref) v(flag) v(code2) v(code1) v(code0) v(sdo) v(done) v(fc2
 wrdata macro_search.txt v(det) v(dref) v(flag) v(code2) v(code1) v(code0) v(sdo) v(done) v(fc2) v(fc1) v(fc0) v(fseen) v(r2) v(r1) v(r0) v(found) v(early) v(fin)
 setplot tran1
 let threshold = v(vref) - v(vb)
-meas tran threshold_v find threshold at=4.44u
+meas tran threshold_v find threshold at=4.64u
 .endc
 
 .end

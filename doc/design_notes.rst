@@ -1012,6 +1012,40 @@ the gates of the extracted varactor. Before this, the gate noise bench (``signof
 design/runs.toml varnoise --corner tt``) read an unnamed node and printed 0 for the drawn
 varactor, and it now gives 4.23 nV/rtHz, the noise of 1,078 ohm (2026-12-24).
 
+Output power at the bottom of the tuning range
+----------------------------------------------
+
+The smallest tank amplitude of the macro is at CODE 0, BAND 3 and VTUNE 0.2 V, so the macro
+bench now measures the output power there as well as at 0.8 V, and pout_dbm is the lower of
+the two (design review R34). VTUNE steps from 0.8 to 0.2 V at 160 ns and back at the band
+change, which the tester now makes at 360 ns instead of 160 ns. The second window is 260 to
+360 ns, the harmonic window 460 to 560 ns, and the run ends at 4.65 us. The 200 ns keep the
+tester's steps on the same phase of the 10 MHz sequencer clock.
+
+A first try opened the second window 20 ns after the step and read -17.4 dBm at ss. VTUNE
+settles through the tester's 1 kohm and the varactor bias with a time constant of about 13
+ns, so the tank moved from 2.26 to 2.35 GHz inside the window and the spectrum smeared. With
+100 ns of settling, ``signoff sim signoff/mbaro_tank.toml macro --corner ss`` (2026-12-24,
+with the MIM overlap dropped) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - VTUNE (V)
+     - Frequency (GHz)
+     - Tank amplitude (V)
+     - Output power (dBm)
+   * - 0.8
+     - 2.131
+     - 0.454
+     - -9.78
+   * - 0.2
+     - 2.350
+     - 0.398
+     - -10.62
+
+The flag code 4 was found and shifted out, and the second harmonic is -27.9 dBc.
+
 MIM overlap in the extraction
 -----------------------------
 

@@ -38,13 +38,20 @@ def rf_figures(path, sense):
     return f0, amplitude, worst
 
 
-def rf_report(power_path, harmonic_path):
-    """Figure lines of the two RF windows: power at CODE 0, BAND 3 and harmonic at CODE 7, BAND 0."""
+def rf_report(power_path, harmonic_path, low_path=None):
+    """Figure lines of the RF windows: power at CODE 0, BAND 3 and harmonic at CODE 7, BAND 0.
+    With low_path, a second power window at the bottom of the tuning range, and pout_dbm is
+    the lower of the two."""
     f_power, amp_power, pout = rf_figures(power_path, "power")
     f_harmonic, amp_harmonic, hd2 = rf_figures(harmonic_path, "harmonic")
-    return [f"f_code0_band3_ghz = {f_power / 1e9:.6g}", f"amp_code0_band3_v = {amp_power:.6g}",
-            f"f_code7_band0_ghz = {f_harmonic / 1e9:.6g}", f"amp_code7_band0_v = {amp_harmonic:.6g}",
-            f"pout_dbm = {pout:.6g}", f"hd2_dbc = {hd2:.6g}"]
+    lines = [f"f_code0_band3_ghz = {f_power / 1e9:.6g}", f"amp_code0_band3_v = {amp_power:.6g}",
+             f"f_code7_band0_ghz = {f_harmonic / 1e9:.6g}", f"amp_code7_band0_v = {amp_harmonic:.6g}"]
+    if low_path is not None:
+        f_low, amp_low, pout_low = rf_figures(low_path, "power")
+        lines += [f"f_code0_band3_low_ghz = {f_low / 1e9:.6g}", f"amp_code0_band3_low_v = {amp_low:.6g}",
+                  f"pout_tune_mid_dbm = {pout:.6g}", f"pout_tune_low_dbm = {pout_low:.6g}"]
+        pout = measure.worst([pout, pout_low], "min")
+    return lines + [f"pout_dbm = {pout:.6g}", f"hd2_dbc = {hd2:.6g}"]
 
 
 # DEVICE STRESS
@@ -112,14 +119,14 @@ def code_steps(record, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of the macro testbench from its ngspice records.")
-    parser.add_argument("folder", help="the run folder that holds macro_power.txt, macro_harmonic.txt, macro_stress.txt, macro_search.txt")
+    parser.add_argument("folder", help="the run folder that holds macro_power.txt, macro_power_low.txt, macro_harmonic.txt, macro_stress.txt, macro_search.txt")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder)
     try:
         if not arguments.vdd > 0:
             raise MeasureError("the supply voltage is unknown (give --vdd or SIGNOFF_VDD)")
-        rf_lines = rf_report(folder / "macro_power.txt", folder / "macro_harmonic.txt")
+        rf_lines = rf_report(folder / "macro_power.txt", folder / "macro_harmonic.txt", folder / "macro_power_low.txt")
         stress_lines = stress_report(folder / "macro_stress.txt")
         record = read_search(folder / "macro_search.txt")
         code_ok, flag_code, result = verdict(levels(record, OBSERVED, 0.5))

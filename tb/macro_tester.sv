@@ -3,7 +3,7 @@
 
 module macro_tester #(
     parameter int SEARCH_BAND = 3,
-    parameter int POWER_NS = 140,  // enable to the band change; the deck records 60 to 160 ns, after start-up
+    parameter int POWER_NS = 340,  // enable to the band change; the deck records 60 to 160 ns at VTUNE 0.8 V and 260 to 360 ns at 0.2 V
     parameter int HARMONIC_NS = 200,  // band change to the search; the deck records its last 100 ns
     parameter int HOLD_NS = 150,  // static hold at each code; DET settles within 100 ns of a code step
     parameter int STEP_NS = 60,  // settling of one step of the threshold search

@@ -102,6 +102,26 @@ def test_harmonic_is_the_worse_output(tmp_path, order):
     assert hd2 == pytest.approx(-25.0, abs=0.3)
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_power_is_the_lower_of_the_two_tuning_windows(tmp_path, order):
+    levels = [((-9.0, -30.0), (-9.0, -30.0)), ((-13.0, -30.0), (-13.0, -30.0))]
+    power_file(tmp_path / "mid.txt", *levels[order])
+    power_file(tmp_path / "low.txt", *levels[1 - order])
+    power_file(tmp_path / "harmonic.txt", (-10.0, -30.0), (-10.0, -30.0))
+    figures = dict(line.split(" = ") for line in
+                   macro_post.rf_report(tmp_path / "mid.txt", tmp_path / "harmonic.txt", tmp_path / "low.txt"))
+    assert float(figures["pout_dbm"]) == pytest.approx(-13.0, abs=0.2)
+    assert float(figures["pout_tune_mid_dbm"]) == pytest.approx([-9.0, -13.0][order], abs=0.2)
+    assert float(figures["pout_tune_low_dbm"]) == pytest.approx([-13.0, -9.0][order], abs=0.2)
+
+
+def test_missing_low_tuning_window_fails(tmp_path):
+    power_file(tmp_path / "mid.txt", (-9.0, -30.0), (-9.0, -30.0))
+    power_file(tmp_path / "harmonic.txt", (-10.0, -30.0), (-10.0, -30.0))
+    with pytest.raises(MeasureError):
+        macro_post.rf_report(tmp_path / "mid.txt", tmp_path / "harmonic.txt", tmp_path / "absent.txt")
+
+
 # MACRO: SEARCH VERDICT
 
 GOOD = {"fin": 1, "fseen": 1, "done": 1, "found": 1, "early": 0, "fc2": 1, "fc1": 0, "fc0": 0, "r2": 1, "r1": 0, "r0": 0}
