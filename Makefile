@@ -5,7 +5,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := pair tail varactor bandbank buffer detector comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN := pair tail varactor bandbank
+DRAWN := pair tail varactor bandbank comparator
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export TMPDIR ?= /tmp
@@ -39,9 +39,9 @@ build/layout/%.gds: layout/%.tcl
 build/layout/varactor.gds: build/xschem/varactor.spice layout/ring.tcl
 build/layout/bandbank.gds: layout/ring.tcl
 
-# All four leaves are signed off on this extraction, with their parallel fingers
-# folded, so that the benches above them stay fast.
-FOLDED := pair varactor bandbank tail
+# Every drawn leaf is signed off on this extraction, with its parallel fingers
+# folded, so that the benches above it stay fast.
+FOLDED := pair varactor bandbank tail comparator
 extract: $(FOLDED:%=build/layout/%.ext.spice)
 .SECONDARY: $(FOLDED:%=build/layout/%.flat.spice)
 

@@ -225,6 +225,10 @@ def test_the_pair_has_a_table():
     assert CURRENT / "pair.csv" in cell_tables()
 
 
+def test_the_comparator_has_a_table():
+    assert CURRENT / "comparator.csv" in cell_tables()
+
+
 @pytest.mark.parametrize("table", cell_tables(), ids=lambda path: path.stem)
 def test_drawn_paths_hold_their_currents(table):
     limits = read_limits(CURRENT / "limits.csv")
@@ -353,8 +357,9 @@ def test_narrowed_cs_trunk_is_caught(tmp_path):
     assert all("cs_m4" in failure for failure in failures)
 
 
-# The tail's table is written by layout/tail.tcl as it draws, and committed as a copy.
-GENERATED = ("tail",)
+# The tail's and the comparator's tables are written by their layout scripts as they draw,
+# and committed as copies.
+GENERATED = ("tail", "comparator")
 
 
 @pytest.mark.parametrize("cell", GENERATED)
