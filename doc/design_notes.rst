@@ -2308,3 +2308,351 @@ because the pair's Leeson term sets the worst point and the shorted core oscilla
 capacitance switched by BAND would retune the filter by a band, not by the 10 to 14% that VTUNE
 moves 2f0 within one, and could not raise the worst band's benefit by more than this, so band
 tracking was not built.
+
+
+Drawn peak detector
+-------------------
+
+The detector leaf is drawn by layout/detector.tcl with the kit's Magic device generators and
+signed off on its own in signoff/detector.toml, on the project's folded extraction
+(build/layout/detector.ext.spice).
+
+Drawing
+~~~~~~~
+
+The two followers and both replicas sit in one row, every finger 4/0.5 um, and each device has
+its own isolated p-well. One deep n-well lies under the row. An n-well ring on its edge carries
+an n-tap on VDD, and n-well fences at least 1.37 um wide split it into six islands, so no two
+devices share a p-well through the epitaxial layer. The guard ring of each island is the tap of
+its p-well and is tied to the device's source on the source line. Every island has a dummy finger
+at each end. A dummy next to a source strip has its gate tied to the ring in li, and the dummy
+at the drain end of a 7-finger island has its gate on its drain, so that every dummy is shorted.
+
+The replicas are split into halves of 6 and 7 fingers, placed so that each replica's finger
+centroid falls on the followers' centroid (the axis):
+
+======  =========  ==============  =======  ===========
+Island  Device     Active fingers  x (um)   Body and source
+======  =========  ==============  =======  ===========
+1       M6 (DTH)   7               -26.595  DTH
+2       M4 (DREF)  6               -16.17   DREF
+3       M1         4               -4.225   DET
+4       M2         4               4.225    DET
+5       M4 (DREF)  7               13.86    DREF
+6       M6 (DTH)   6               31.03    DTH
+======  =========  ==============  =======  ===========
+
+Follower and replica gates are contacted at both ends. Twelve m4 buses run under the row and
+every device reaches them on m3. The three L 8 um sinks sit below the buses on the substrate
+(DREF sink, DET sink, DTH sink), each in a p-tap ring on VSS that is contacted on all sides.
+The coupling MIMs and the 60 um bias resistors are mirrored about the axis, and the hold MIM
+sits on the axis below them. The cell is 10,228 um2.
+
+The row uses one finger geometry for every device, but the current density is set by the
+schematic. The replicas run at about six times the followers' average density, as the
+schematic's sizing gives it, and this layout does not change that.
+
+Symmetry of the extraction (total capacitance on each net, fF):
+
+=====  =====  =====  =====
+TANKP  TANKN  GATEP  GATEN
+=====  =====  =====  =====
+193.5  198.4  179.4  179.6
+=====  =====  =====  =====
+
+The 2.5% difference on the tank nodes comes mostly from DET's own coupling, which is 4.7 fF to
+TANKP and 5.2 fF to TANKN.
+
+Current paths
+~~~~~~~~~~~~~
+
+Every current in the leaf is a few tens of microamperes (49 to 57 uA from VDD at the three
+corners, 25 uA of it the tester's bias diode), so minimum-width wiring holds it with a wide
+margin. layout/detector.tcl writes detector.paths.csv as it draws, with 30 uA on each replica
+path, 10 uA on each follower and 5 uA on the DET sink. The copy in design/current/detector.csv
+is checked against the GDS by tests/test_current_paths.py. The least margin in the table is on
+a single via2 or via3 cut (0.156 mA limit at 125 C against 0.030 mA).
+
+Sign-off
+~~~~~~~~
+
+``signoff run signoff/detector.toml`` (2026-12-24, on the tree committed with this note) gave
+SIGNOFF PASS.
+
+- DRC: no violation in KLayout's deck or Magic's full rules.
+- LVS: 12 devices and 10 ports match on the folded extraction.
+- Extraction: 826.8 fF of wiring.
+
+The bench benches/detector_alone.sp measures error_pct with the same lines as
+benches/detector.sp, without the comparator. A kit MIM of 13 x 13 um (about 0.35 pF) on DET and
+on DTH stands in for each comparator input gate (W 32, L 2 um), taken to ground as an upper
+bound.
+
+======  ====================  =====================
+Corner  error_pct, extracted  error_pct, schematic
+======  ====================  =====================
+tt      6.14%                 4.68%
+ss      5.95%                 not run
+ff      6.41%                 not run
+======  ====================  =====================
+
+The limit is 10% at each corner. The extracted figures are the whole run's, and each corner gave
+the same figure alone with ``signoff sim signoff/detector.toml detector --corner CORNER``. The
+schematic figure comes from the same command at tt with ``--schematic``. The extracted
+ratio falls from 0.957 to 0.940 at 1.2 V because of the wiring on the follower gates and on DET.
+
+Planted fault
+~~~~~~~~~~~~~
+
+tests/faults/detector_replica_well_on_drain.patch ties the guard rings of both DREF replica
+islands to the drain line (VDD) instead of the source line. DRC stays clean. The whole run
+catches it with ``lvs:detector``, which finds the replica's body on VDD where the schematic has
+it on DREF.
+
+Failures met
+~~~~~~~~~~~~
+
+- **Broken resistor guard ring.** The generator's guard ring around a 60 um res_high_po came
+  out as two short taps beside the middle of the body. The resistors are drawn with guard 0 on
+  the substrate, which is their VSS body.
+- **Double contacts on the resistor heads.** With guard 0 the generator already draws mcon and
+  m1 on each head, and a second mcon strip painted on top broke mcon.2. It was removed.
+- **Dummy not dropped by LVS.** The dummy at the drain end of a 7-finger island had its source
+  and drain on VDD but its gate on the replica's source, and LVS counted it as a device. Its gate
+  now goes to its drain, so it is shorted and dropped.
+- **Latch-up distance in the sinks.** With the sinks' guard rings contacted on the sides only,
+  the middle of each 8 um finger was more than 15 um from a contacted tap (LU.2). The rings are
+  now contacted all around.
+- **m3 near the MIMs.** The m3 lines to the hold MIM and the resistor's via stack came within
+  1.2 um of a bottom plate and 1.34 um of a MIM (capm.2b_a, capm.11). The hold MIM's bottom
+  plate is widened over its whole width before the VSS line leaves it, DET comes down on m4 to
+  its top plate, and the resistors moved out to 50 um from the axis.
+- **Floating hold MIM.** In the first extraction the VSS line stopped 0.3 um short of the hold
+  MIM's bottom plate. It was extended.
+- **Two benches in one folder.** A second ``signoff sim`` of the same bench at another corner
+  was refused while the first ran, because both use one output folder. The corners were run one
+  after another.
+
+
+Comparator layout
+-----------------
+
+The flag comparator is drawn by ``layout/comparator.tcl`` with the kit's Magic device
+generators (``make layout``) and signed off on our own extraction with its parallel fingers
+folded (``make extract``). The schematic already carried the drawn fingers, so it was left as
+it is and no bench had to be rerun for it.
+
+Drawing
+~~~~~~~
+
+The cell is three rows, each inside its own tap ring, 65.9 by 51.1 um (3,368 um2 in signoff's
+LVS figure). From the bottom up:
+
+- The input pair, in a deep n-well. Its body is TAIL, so its p-well is isolated. The p+ ring
+  around the row is on TAIL, and an n-well ring with an n+ tap on VDD closes the deep n-well
+  2 um outside it.
+- The p-channel row in one n-well with an n+ ring on VDD: the mirror, then XM6 and XM8.
+- The n-channel row with a p+ ring on VSS: XM1, XM7 and XM9.
+
+Every device is built from generator units with the gate contacted on top only. The strips
+run down in metal1 to metal2 tracks below the row, one track for each net, and the gates run
+up to tracks above it. Nets that reach more than one track meet on metal3 spines with one
+via2 on each track.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Drawn as
+     - Order in the row
+   * - XM2, XM3 (input pair)
+     - four units each of two 4/2 um fingers
+     - D A B B A A B B A D, one shared TAIL diffusion
+   * - XM4, XM5 (mirror)
+     - two units each of two 4/4 um fingers
+     - D A B B A D, one shared VDD diffusion
+   * - XM1, XM7
+     - four and two 1/0.5 um fingers
+     - own groups
+   * - XM6, XM8, XM9
+     - single fingers as in the schematic
+     - own groups
+
+The pair is common-centroid and the mirror is interdigitated about its own centre. The end
+units are dummies with every terminal on TAIL (pair) or VDD (mirror), which the folding and
+the match drop as shorted devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net in the flag testbench
+   * - INP
+     - metal2, gate track above the pair
+     - DET
+   * - INN
+     - metal2, gate track above the pair
+     - DTH
+   * - NBIAS
+     - metal2, gate track above the n-channel row
+     - NBIAS
+   * - FLAG, VDD, VSS
+     - metal3 spines
+     - FLAG, VDD, VSS
+
+The inner nets TAIL, MIRROR, OUT1 and OUT2 are labelled on their spines, so the extraction
+keeps the schematic's names.
+
+Extraction
+~~~~~~~~~~
+
+Magic writes 41 fingers, which fold into 11 devices: the nine of the schematic and the two
+groups of shorted dummies. The folded netlist holds 442.9 fF of wiring capacitance, all of
+Magic's (signoff's pex item, 2026-12-24).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+   * - INP / INN
+     - 17.3 / 14.2
+   * - MIRROR / OUT1
+     - 34.5 / 21.0
+   * - OUT2
+     - 19.2
+   * - TAIL
+     - 129.7
+
+The INP track is longer than the INN track because the A units sit at the ends of the
+common-centroid order. Both are driven by the detector's low-impedance outputs, so we left
+this imbalance in.
+
+Current paths
+~~~~~~~~~~~~~
+
+``layout/comparator.tcl`` writes every strip, via array, track and spine that carries DC
+current into ``build/layout/comparator.paths.csv`` as it draws. The table is committed as
+``design/current/comparator.csv`` and checked against the GDS by
+``tests/test_current_paths.py``. The currents are the worst at ff, 1.98 V, 125 C, with the
+inputs at balance and 50 mV either side. They come from operating-point runs of a hand deck
+(not committed) on the extraction with the flag testbench's bias, and are rounded up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Simulated (uA)
+     - Sized for (uA)
+   * - tail (XM1)
+     - 18
+     - 30
+   * - first inverter (XM6, XM7)
+     - 13
+     - 20
+   * - output inverter (XM8, XM9), crossover
+     - 44
+     - 60
+
+Each half of the pair and of the mirror is sized for the whole tail. The minimum metal1
+strip, single via1 cuts and the 0.4 um metal2 tracks carry every path. The supply spines are
+1.2 um wide so that each supply track lands on two via2 cuts. The most heavily used paths
+are the single via1 cuts under the output inverter's strips, at 0.060 mA against 0.094 mA
+(64%).
+
+Checks
+~~~~~~
+
+``signoff run build/comparator_schematic_detector.toml --only drc,lvs,pex`` (2026-12-24)
+passes. The result is zero errors in the kit's KLayout deck and in Magic's full rules, and
+"9 devices and 6 ports match" in LVS on the folded extraction. This working configuration
+is the committed ``signoff/comparator.toml`` with the detector's layout set to ``""``, so that
+the flag bench simulates the detector from its schematic. The committed configuration lists
+the drawn detector and cannot run until the detector's layout and extraction exist.
+``signoff run signoff/comparator.toml --only drc,lvs,pex`` passes the comparator's items and
+stops with an error on the detector's missing GDS and extraction.
+
+Flag threshold
+~~~~~~~~~~~~~~
+
+All runs use the flag testbench at tt, with the comparator extracted and the detector from
+its schematic (2026-12-24).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Threshold error (%)
+   * - schematic comparator, no mismatch
+     - 1.24
+   * - drawn comparator, no mismatch
+     - 1.79
+   * - drawn comparator, 30 mismatch samples
+     - 0.63 to 3.78 (mean 1.85, worst at sample 29)
+
+The rows come from ``signoff sim build/comparator_schematic_detector.toml flag --corner tt``
+with ``--samples 0 --schematic``, with ``--samples 0``, and with ``--samples 30 -j 2``. The
+30 samples took 8.8 minutes of wall time and 17.4 CPU minutes on two cores. The limit of
+flag_drawn is 10%, which signoff reports as met on the schematic because the detector is
+not drawn. For comparison, flag_offset on the schematic gives a worst of 3.48% and a mean
+of 1.49% in the datasheet's run of 4b8bd8b.
+
+Failures met
+~~~~~~~~~~~~
+
+OUT1 wiring delayed the flag
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first floorplan stacked the pair, the n-channel row and the p-channel row, with every
+spine right of the rings. The drawn comparator then tripped 2.21% high at tt without
+mismatch, against 1.24% for the schematic, and 30 samples gave 0.09 to 4.46% with a mean of
+2.27%. OUT1 carried 33.3 fF of wiring, 12.6 fF of it to MIRROR, whose tracks and spine ran
+beside OUT1's. We looked for the cause in a hand copy of the tt run, with the comparator's
+subcircuit replaced. That copy runs outside signoff and reads about 1.1 points lower
+throughout, so only its differences count. The schematic and the drawn devices without any
+wiring capacitance both gave 0.13%, the full extraction 0.82%, and the extraction without the
+capacitors on OUT1 0.01%. The current into OUT1 near balance is small, so the capacitance on
+OUT1 slows the decision, and on the 2 us ramp each nanosecond of lag reads as a higher trip
+amplitude. We made three changes:
+
+- The p-channel row now sits directly above the pair.
+- Each inner net's spine runs over the rows at the mean of its terminals instead of beside
+  the rings.
+- OUT1's track is the outermost one, one pitch further out, so that no other strip crosses it.
+
+OUT1 is now 21.0 fF and the error without mismatch is 1.79%.
+
+Contact spacing at the ring corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the redraw both decks reported licon.2 at ring corners, where the contact strips of
+two sides came within 0.09 um of each other. The strips now stop 0.7 um short of each
+corner.
+
+Crossover current in the output inverter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first current table gave the output inverter no DC current. The operating-point run
+above showed 74 uA of supply current with the inputs at balance, against 18 uA in the tail
+and 12 uA in the first inverter. A balanced DC input holds OUT2 near mid-rail, so XM8 and
+XM9 conduct about 44 uA. Their strips and the FLAG, VDD and VSS paths are now sized for
+60 uA. The supply's single via2 cut then reached 90% of its limit, which is why the supply
+spines were widened to take two cuts.
+
+Open items
+~~~~~~~~~~
+
+- The flag row has not yet been run with the drawn detector, and that run needs the
+  detector's layout.
+- The cell is larger than it needs to be. The deep n-well's 2 um margins and the short
+  n-channel row leave empty area, which the assembly can recover.
+- The drawn comparator still trips 0.55 points later than the schematic without mismatch.
+  OUT1's remaining 21.0 fF comes mostly from TAIL (5.4 fF), VDD (4.7 fF) and MIRROR
+  (4.2 fF), partly where its spine crosses the pair.
+
+With the drawn detector beside it, as signoff/comparator.toml lists both, the flag bench
+without mismatch gives 3.24% at tt (``signoff sim signoff/comparator.toml flag --corner tt
+--samples 0``, 2026-12-24, after both leaves were merged and with the MIM overlap dropped). The
+macro configuration's detector bench with both leaves drawn gives 6.35% at tt (``signoff sim
+signoff/mbaro_tank.toml detector --corner tt``), against 4.76% on their schematics.

@@ -17,11 +17,11 @@ xdetector TANKP TANKN VB VREF DET DREF DTH NBIAS VDD VSS detector
 xcomparator DET DTH FLAG NBIAS VDD VSS comparator
 
 * ESTIMATED WIRE LOADS
-* Tank taps to the buffer and detector: 15 fF of routing each side, and 2% of the MIMs whose
-* bottom plates sit on the tank, the detector's 3.2 pF coupling MIM and the buffer's 0.23 pF
-* series MIM, which stay schematic.
-cwire_tap_p TANKP VSS 84f
-cwire_tap_n TANKN VSS 84f
+* Routing between the leaves, until the macro is assembled. Tank taps to the buffer and
+* detector: 15 fF of routing each side, and 2% of the buffer's 0.23 pF series MIM, whose
+* bottom plate sits on the tank and which stays schematic.
+cwire_tap_p TANKP VSS 20f
+cwire_tap_n TANKN VSS 20f
 cwire_nbias NBIAS VSS 30f
 cwire_det DET VSS 8f
 cwire_dth DTH VSS 8f
