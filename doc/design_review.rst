@@ -379,3 +379,18 @@ The runs named below were made on 2026-12-24 with ``signoff sim signoff/mbaro_ta
        452 s. About 132 CPU minutes in all (design notes, CI run time after the second
        phase-noise pass). The shorted core's worst F moved by 1.0%, 1.4% and 0.03% from 16 to
        32 phases at tt, ss and ff.
+   * - R34
+     - The macro's output power was measured only at VTUNE 0.8 V, though its smallest amplitude
+       is at 0.2 V.
+     - weakens output_power
+     - The macro bench steps VTUNE to 0.2 V at CODE 0, BAND 3 and records a second power window
+       after 100 ns of settling; pout_dbm is the lower of the two.
+     - tests/test_posts.py picks the lower window in both orders and fails on a missing one.
+       At ss the macro bench gives -9.78 dBm at 0.8 V and -10.62 dBm at 0.2 V (0.398 V of
+       tank amplitude). The buffer-alone bench at 0.40 V waits for the drawn buffer.
+   * - R36
+     - flag_drawn with the comparator alone drawn would judge schematic followers, the main
+       offset source.
+     - weakens flag_drawn
+     - signoff/comparator.toml lists the drawn detector and the drawn comparator.
+     - flag_drawn row; 3.24% at tt without mismatch (signoff sim on that configuration).
