@@ -5,7 +5,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := pair tail varactor bandbank buffer detector comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN := pair tail varactor bandbank
+DRAWN := pair tail varactor bandbank buffer
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export TMPDIR ?= /tmp
@@ -29,19 +29,22 @@ build/xschem/%.spice: xschem/%.sch
 # Each script draws one leaf with the kit's device generators and writes CELL.gds in build/layout.
 layout: $(LAYOUTS)
 
+# The old GDS goes first, so that a script that stops on an error leaves none behind.
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
 
-# The varactor reads its bias resistor length from its schematic netlist, and it and the
-# band bank draw their substrate ring from layout/ring.tcl.
+# The varactor reads its bias resistor length from its schematic netlist, and it, the
+# band bank and the buffer draw their substrate ring from layout/ring.tcl.
 build/layout/varactor.gds: build/xschem/varactor.spice layout/ring.tcl
 build/layout/bandbank.gds: layout/ring.tcl
+build/layout/buffer.gds: layout/ring.tcl
 
-# All four leaves are signed off on this extraction, with their parallel fingers
-# folded, so that the benches above them stay fast.
-FOLDED := pair varactor bandbank tail
+# Every drawn leaf is signed off on this extraction, with its parallel fingers
+# folded, so that the benches above it stay fast.
+FOLDED := pair varactor bandbank tail buffer
 extract: $(FOLDED:%=build/layout/%.ext.spice)
 .SECONDARY: $(FOLDED:%=build/layout/%.flat.spice)
 

@@ -221,8 +221,9 @@ def test_kit_limits_are_read_and_derated():
     assert limits["via2"] == (pytest.approx(0.48 * factor), None)
 
 
-def test_the_pair_has_a_table():
-    assert CURRENT / "pair.csv" in cell_tables()
+@pytest.mark.parametrize("cell", ["pair", "buffer"])
+def test_the_cell_has_a_table(cell):
+    assert CURRENT / f"{cell}.csv" in cell_tables()
 
 
 @pytest.mark.parametrize("table", cell_tables(), ids=lambda path: path.stem)
@@ -337,24 +338,42 @@ def test_garbled_limits_fail(tmp_path):
         read_limits(tmp_path / "none.csv")
 
 
-# PLANTED FAULT
+# PLANTED FAULTS
 
-def test_narrowed_cs_trunk_is_caught(tmp_path):
+def build_patched(tmp_path, cell, patch):
+    """The cell's layout script with the patch applied, run by Magic in tmp_path; returns the GDS."""
     magic = shutil.which("magic")
     assert magic, "magic is not on PATH"
-    script = tmp_path / "pair.tcl"
-    shutil.copy(ROOT / "layout" / "pair.tcl", script)
-    subprocess.run(["patch", "-s", str(script), str(CASES / "current_pair_narrow_cs.patch")], check=True)
+    script = tmp_path / f"{cell}.tcl"
+    shutil.copy(ROOT / "layout" / f"{cell}.tcl", script)
+    shutil.copy(ROOT / "layout" / "ring.tcl", tmp_path / "ring.tcl")
+    subprocess.run(["patch", "-s", str(script), str(CASES / patch)], check=True)
     rc = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], cwd=tmp_path,
-                   stdin=subprocess.DEVNULL, capture_output=True, timeout=120, check=True)
-    failures = check_cell(CURRENT / "pair.csv", tmp_path / "pair.gds", read_limits(CURRENT / "limits.csv"))
+                   stdin=subprocess.DEVNULL, capture_output=True, timeout=300, check=True)
+    gds = tmp_path / f"{cell}.gds"
+    assert gds.is_file(), f"Magic wrote no {gds.name}"
+    return gds
+
+
+def test_narrowed_cs_trunk_is_caught(tmp_path):
+    gds = build_patched(tmp_path, "pair", "current_pair_narrow_cs.patch")
+    failures = check_cell(CURRENT / "pair.csv", gds, read_limits(CURRENT / "limits.csv"))
     assert any(" cs_m4 (met4): 2.400 um drawn, 3.200 um listed" in failure for failure in failures)
     assert all("cs_m4" in failure for failure in failures)
 
 
-# The tail's table is written by layout/tail.tcl as it draws, and committed as a copy.
-GENERATED = ("tail",)
+def test_narrowed_buffer_trunk_is_caught(tmp_path):
+    gds = build_patched(tmp_path, "buffer", "current_buffer_narrow_trunk.patch")
+    failures = check_cell(CURRENT / "buffer.csv", gds, read_limits(CURRENT / "limits.csv"))
+    assert any(" CS trunk (met4): 2.400 um drawn, 3.000 um listed" in failure for failure in failures)
+    assert any(" CS trunk (met4): 5.850 mA over the 5.306 mA limit" in failure for failure in failures)
+    assert all(" CS trunk (met4)" in failure for failure in failures)
+
+
+# The tail's and the buffer's tables are written by their layout scripts as they draw, and
+# committed as copies.
+GENERATED = ("tail", "buffer")
 
 
 @pytest.mark.parametrize("cell", GENERATED)

@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import buffer_post  # noqa: E402
+import buffer_power_post  # noqa: E402
 import macro_post  # noqa: E402
 import startup_post  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -217,4 +218,28 @@ def test_buffer_cli_fails_on_a_missing_or_garbled_record(tmp_path, capsys):
     assert buffer_post.main([str(tmp_path)]) == 1
     (tmp_path / "buffer_harmonic.txt").write_text("0 1 2\nnot numbers\n")
     assert buffer_post.main([str(tmp_path)]) == 1
+    assert "pout_dbm" not in capsys.readouterr().out
+
+
+# BUFFER ALONE
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_buffer_alone_takes_the_worse_output_for_each_figure(tmp_path, capsys, order):
+    pair = [(-11.0, -38.0), (-13.0, -31.0)]
+    power_file(tmp_path / "buffer_power.txt", pair[order], pair[1 - order])
+    assert buffer_power_post.main([str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["f_ghz"]) == pytest.approx(F0 / 1e9, rel=1e-3)
+    assert float(figures["amp_v"]) == pytest.approx(0.5, rel=0.01)
+    assert float(figures["pout_dbm"]) == pytest.approx(-13.0, abs=0.2)
+    assert float(figures["hd2_dbc"]) == pytest.approx(-31.0, abs=0.3)
+
+
+def test_buffer_alone_fails_on_a_missing_or_garbled_record(tmp_path, capsys):
+    assert buffer_power_post.main([str(tmp_path)]) == 1
+    (tmp_path / "buffer_power.txt").write_text("0 1 2\nnot numbers\n")
+    assert buffer_power_post.main([str(tmp_path)]) == 1
+    t = np.arange(240e-9, 390e-9, 3e-12)
+    write_wrdata(tmp_path / "buffer_power.txt", t, tone(t, -11.0, -30.0), tone(t, -11.0, -30.0))
+    assert buffer_power_post.main([str(tmp_path)]) == 1
     assert "pout_dbm" not in capsys.readouterr().out

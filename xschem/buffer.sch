@@ -41,20 +41,20 @@ C {devices/lab_pin.sym} 600 370 0 0 {name=l12 lab=GN}
 C {devices/lab_pin.sym} 600 430 0 0 {name=l13 lab=VB}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l14 lab=VSS}
 T {PAIR AND TAIL} 0 560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M1 L=0.15 W=46 nf=46 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {small pair for a small CS capacitance, because the 2f0 ripple on CS drives HD2} 60 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M1 L=0.15 W=48 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {small pair for a small CS capacitance, because the 2f0 ripple on CS drives HD2. 24 units of two 1 um fingers each, common-centroid} 60 680 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l15 lab=OUTN}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l16 lab=GP}
 C {devices/lab_pin.sym} 20 730 0 1 {name=l17 lab=CS}
 C {devices/lab_pin.sym} 20 700 0 1 {name=l18 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=M2 L=0.15 W=46 nf=46 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=M2 L=0.15 W=48 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {OUTP follows TANKP in phase} 660 680 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 670 0 1 {name=l19 lab=OUTP}
 C {devices/lab_pin.sym} 580 700 0 0 {name=l20 lab=GN}
 C {devices/lab_pin.sym} 620 730 0 1 {name=l21 lab=CS}
 C {devices/lab_pin.sym} 620 700 0 1 {name=l22 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M3 L=0.15 W=40 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {runs at the edge of saturation, so its channel isolates the 0.5 pF of M4 and M5 from CS} 60 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M3 L=0.15 W=48 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {runs at the edge of saturation, so its channel isolates the 0.5 pF of M4 and M5 from CS. 48 fingers, so that no 1 um strip carries more than its three via1 cuts allow at 125 C} 60 980 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l23 lab=CS}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l24 lab=VC}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l25 lab=TC}
@@ -65,8 +65,8 @@ C {devices/lab_pin.sym} 20 1270 0 1 {name=l27 lab=TC}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l28 lab=EN}
 C {devices/lab_pin.sym} 20 1330 0 1 {name=l29 lab=TM}
 C {devices/lab_pin.sym} 20 1300 0 1 {name=l30 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M5 L=0.5 W=1300 nf=1300 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {1300 units, about 5.4 mA at tt. The current, not the gate swing, holds HD2 at ss 125 C} 60 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M5 L=0.5 W=920 nf=46 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {46 fingers of 20 um, about 5.4 mA at tt. The current, not the gate swing, holds HD2 at ss 125 C} 60 1580 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l31 lab=TM}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l32 lab=NBIAS}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l33 lab=VSS}

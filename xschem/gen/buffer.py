@@ -22,15 +22,15 @@ def buffer():
     s.res("R2", 600, 400, 0.35, 40, "GN", "VB", "VSS", "41 kohm")
 
     s.text("PAIR AND TAIL", 0, 560)
-    s.mos("nfet_01v8", "M1", 0, 700, 46, 0.15, 46, "OUTN", "GP", "CS", "VSS",
-          "small pair for a small CS capacitance, because the 2f0 ripple on CS drives HD2")
-    s.mos("nfet_01v8", "M2", 600, 700, 46, 0.15, 46, "OUTP", "GN", "CS", "VSS", "OUTP follows TANKP in phase")
-    s.mos("nfet_01v8", "M3", 0, 1000, 40, 0.15, 40, "CS", "VC", "TC", "VSS",
-          "runs at the edge of saturation, so its channel isolates the 0.5 pF of M4 and M5 from CS")
+    s.mos("nfet_01v8", "M1", 0, 700, 48, 0.15, 48, "OUTN", "GP", "CS", "VSS",
+          "small pair for a small CS capacitance, because the 2f0 ripple on CS drives HD2. 24 units of two 1 um fingers each, common-centroid")
+    s.mos("nfet_01v8", "M2", 600, 700, 48, 0.15, 48, "OUTP", "GN", "CS", "VSS", "OUTP follows TANKP in phase")
+    s.mos("nfet_01v8", "M3", 0, 1000, 48, 0.15, 48, "CS", "VC", "TC", "VSS",
+          "runs at the edge of saturation, so its channel isolates the 0.5 pF of M4 and M5 from CS. 48 fingers, so that no 1 um strip carries more than its three via1 cuts allow at 125 C")
     s.mos("nfet_01v8", "M4", 0, 1300, 160, 0.15, 80, "TC", "EN", "TM", "VSS",
           "EN switch above the mirror, so its 8 ohm drop does not reach the mirror Vgs")
-    s.mos("nfet_01v8", "M5", 0, 1600, 1300, 0.5, 1300, "TM", "NBIAS", "VSS", "VSS",
-          "1300 units, about 5.4 mA at tt. The current, not the gate swing, holds HD2 at ss 125 C")
+    s.mos("nfet_01v8", "M5", 0, 1600, 920, 0.5, 46, "TM", "NBIAS", "VSS", "VSS",
+          "46 fingers of 20 um, about 5.4 mA at tt. The current, not the gate swing, holds HD2 at ss 125 C")
 
     s.text("OUTPUT LOADS", 600, 860)
     s.cap("C5", 600, 1000, 12.1, 12.1, 1, "OUTP", "VSS",
