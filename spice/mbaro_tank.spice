@@ -18,10 +18,9 @@ xcomparator DET DTH FLAG NBIAS VDD VSS comparator
 
 * ESTIMATED WIRE LOADS
 * Routing between the leaves, until the macro is assembled. Tank taps to the buffer and
-* detector: 15 fF of routing each side, and 2% of the buffer's 0.23 pF series MIM, whose
-* bottom plate sits on the tank and which stays schematic.
-cwire_tap_p TANKP VSS 20f
-cwire_tap_n TANKN VSS 20f
+* detector: 15 fF of routing each side.
+cwire_tap_p TANKP VSS 15f
+cwire_tap_n TANKN VSS 15f
 cwire_nbias NBIAS VSS 30f
 cwire_det DET VSS 8f
 cwire_dth DTH VSS 8f
