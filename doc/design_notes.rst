@@ -2903,3 +2903,29 @@ Open points
 - The ports are inside the cell, not on its edge, and the lower right corner is empty. The
   assembly will settle both.
 - The configuration has no planted fault.
+
+
+Planted detector fault against the drawn detector
+-------------------------------------------------
+
+The CI run of eacc0d8 (``bash .ci/run`` in a clean clone, 2026-12-24) failed in the fault
+phase of signoff/mbaro_tank.toml. tests/faults/detector_replica_body.patch puts the DREF
+replica's body on VSS in the detector's schematic only. Once the macro simulated the drawn
+detector, signoff compared the unchanged extraction with the patched schematic, found the
+replica's body on DREF in the layout and on VSS in the schematic, and stopped before the
+detector bench could judge anything, which is no catch. The slip has to be planted in
+layout/detector.tcl and the schematic together. Until then the fault is listed in
+signoff/pending. The detector's own configuration catches the layout slip of
+tests/faults/detector_replica_well_on_drain.patch in its LVS.
+
+CI run time with five configurations
+------------------------------------
+
+The same run took 1,990 s of wall time on 8 cores, past the 30 minute aim. The five
+configurations run side by side, so the comparator configuration's 30 flag samples (476 s)
+and the other new benches share the cores with the macro configuration. Its spec phase took
+1,454 s and its fault phase 500 s. The macro bench's corners began at 713 s, against 431 s in
+the run of 4b8bd8b, and ran to 1,454 s. The run folders' spans of the macro configuration sum
+to 8,512 s, and the model bench's own CPU time is 522, 527 and 522 s a corner. With up to five
+configurations' jobs at once the machine was oversubscribed, so these spans overstate CPU
+time, and the CPU sum of this run was not measured.

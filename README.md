@@ -26,58 +26,61 @@ out digitally, without an RF probe.
 
 ## Results
 
-The pair, tail, varactor and band bank are simulated from their extracted layouts, with the
-estimated series resistance of the tank's capacitor branches and the routing between the
-leaves. The buffer, detector and comparator are schematics with estimated wire loads. Every
-figure below comes from one run of `bash .ci/run` in a clean clone of commit 4b8bd8b beside
-the shared documents, with an empty HOME and without matplotlib installed beforehand, on
-2026-12-24: that is `signoff run` on both configurations, on ngspice 45 with the PDK's models.
-Both end in SIGNOFF PASS, with all four planted faults caught, in 1,533 s of wall time on 8
-cores. The [datasheet](doc/datasheet.md) is generated from the same run.
+All seven leaves are drawn. The pair, tail, varactor, band bank, buffer, detector and
+comparator are simulated from their extracted layouts, with the estimated series resistance
+of the tank's capacitor branches and estimated routing between the leaves (the macro is not
+assembled yet). Every figure below comes from one run of `bash .ci/run` in a clean clone of
+commit eacc0d8 beside the shared documents, with an empty HOME, on 2026-12-24: that is
+`signoff run` on the five configurations, on ngspice 45 with the PDK's models. It took 1,990 s
+of wall time on 8 cores, past the 30 minute aim. signoff/core.toml, buffer.toml, detector.toml
+and comparator.toml end in SIGNOFF PASS. signoff/mbaro_tank.toml meets all 20 rows but ends in
+SIGNOFF FAIL, because its planted fault detector_replica_body patches only the detector's
+schematic, which no longer matches the drawn detector's extraction; that fault is now in
+`signoff/pending`, and no CI run has been made with it there. The [datasheet](doc/datasheet.md)
+is generated from the same run.
 
-| Row | Limit | tt | ss | ff | Netlist | Bench |
-|---|---|---|---|---|---|---|
-| Lowest frequency of the bands | at most 2.30 GHz | 2.142 | 2.074 | 2.217 | extracted core | tuning |
-| Highest frequency of the bands | at least 2.55 GHz | 2.738 | 2.726 | 2.735 | extracted core | tuning |
-| Smallest overlap of adjacent bands | at least 0 MHz | 162 | 171 | 130 | extracted core | tuning |
-| Coverage of 2.30 to 2.55 GHz, drawn core configuration | at least 0 MHz | 158 | 171 | 83 | extracted core | tuning |
-| Phase noise at 1 MHz, Leeson estimate | at most -108 dBc/Hz | -116.87 | -117.00 | -116.24 | model on the extracted core | model |
-| Phase noise at 1 MHz, stretch | at most -116 dBc/Hz, tt | -116.87 (met) | | | model on the extracted core | model |
-| Filter benefit, stretch | at least 3 dB | -0.03 (missed) | 0.07 | -1.33 | model on the extracted core | model |
-| Model frequency against the transistors | at most 1% | 0.20 | 0.18 | 0.20 | model and extracted core | model |
-| Start-up, enable to 90% of the amplitude | at most 250 ns, ss | | 15.6 | | extracted core | startup |
-| Pushing at 0.8 V tune, 1.62 to 1.98 V | at most 50 MHz/V | 3.1 | 3.9 | 4.9 | extracted core | pushing |
-| Detector against the peak amplitude, 0.4 to 1.2 V | at most 10% | 4.76 | 4.66 | 4.75 | schematic | detector |
-| Flag threshold error, 30 mismatch samples at 0.4 V | at most 10%, tt | 3.48 | | | schematic | flag |
-| Whole macro finds and shifts out the flag code | 1 | 1 | 1 | 1 | extracted core | macro |
-| Output power into 50 ohm, CODE 0, BAND 3 | at least -15 dBm | -8.8 | -9.9 | -8.1 | extracted core | macro |
-| Second harmonic, CODE 7, BAND 0 | at most -20 dBc | -28.3 | -27.7 | -27.6 | extracted core | macro |
-| Supply current at CODE 7 | at most 13 mA, tt | 11.91 | | | extracted core | supply |
-| Failed checks of the sequencer testbench | 0 | 0 | | | logic | sequencer |
-| Unknown outputs after reset in Icarus | 0 | 0 | | | logic | sequencer |
-| Failed full searches on the model | 0 | 0 | | | logic on the model | search |
-| Setup and hold slack of the routed sequencer, slow and fast, 5% derate | at least 0 ns | 55.9, 0.20 | | | routed logic | flow |
-| Routing, antenna and DRC violations of the routed sequencer | 0 | 0 | | | routed logic | flow |
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Lowest frequency of the bands | at most 2.30 GHz | 2.136 | 2.067 | 2.212 | tuning |
+| Highest frequency of the bands | at least 2.55 GHz | 2.692 | 2.678 | 2.693 | tuning |
+| Smallest overlap of adjacent bands | at least 0 MHz | 158 | 167 | 126 | tuning |
+| Coverage of 2.30 to 2.55 GHz, drawn core configuration | at least 0 MHz | | | 55 (worst) | tuning |
+| Phase noise at 1 MHz, Leeson estimate | at most -108 dBc/Hz | -117.08 | -117.21 | -116.48 | model |
+| Phase noise at 1 MHz, stretch | at most -116 dBc/Hz, tt | -117.08 (met) | | | model |
+| Filter benefit, stretch | at least 3 dB | -0.05 (missed) | 0.05 | -1.32 | model |
+| Model frequency against the transistors | at most 1% | 0.19 | 0.17 | 0.20 | model |
+| Start-up, enable to 90% of the amplitude | at most 250 ns, ss | | 15.1 | | startup |
+| Pushing at 0.8 V tune, 1.62 to 1.98 V | at most 50 MHz/V | 2.5 | 4.7 | 4.1 | pushing |
+| Detector against the peak amplitude, 0.4 to 1.2 V | at most 10% | 6.35 | 6.06 | 6.51 | detector |
+| Flag threshold error, 30 mismatch samples at 0.4 V | at most 10%, tt | 6.15 | | | flag |
+| Whole macro finds and shifts out the flag code | 1 | 1 | 1 | 1 | macro |
+| Output power into 50 ohm, CODE 0, BAND 3, the lower of VTUNE 0.8 and 0.2 V | at least -15 dBm | -10.7 | -11.0 | -10.4 | macro |
+| Second harmonic, CODE 7, BAND 0 | at most -20 dBc | -28.3 | -29.3 | -26.5 | macro |
+| Supply current at CODE 7 | at most 13 mA, tt | 12.04 | | | supply |
+| Drawn buffer alone at 0.40 V, 2.3 GHz (buffer configuration) | at least -15 dBm | | | -12.1 (worst) | buffer |
+| Drawn detector alone, 0.4 to 1.2 V (detector configuration) | at most 10% | | | 6.52 (worst) | detector |
+| Flag with the drawn detector and comparator, 30 samples (comparator configuration) | at most 10%, tt | 6.15 | | | flag |
+| Failed checks of the sequencer testbench | 0 | 0 | | | sequencer |
+| Unknown outputs after reset in Icarus | 0 | 0 | | | sequencer |
+| Failed full searches on the model | 0 | 0 | | | search |
+| Setup and hold slack of the routed sequencer, slow and fast, 5% derate | at least 0 ns | 55.9, 0.20 | | | flow |
+| Routing, antenna and DRC violations of the routed sequencer | 0 | 0 | | | flow |
 
 The phase noise is a Leeson estimate from .noise at 32 frozen phases of the cycle, because
-ngspice has no periodic noise analysis. Each judged point has its own operating point from
-driven runs of the extracted macro without its coil: the amplitude between two drives 0.05 V
-apart, Kv from two runs 10 mV apart and df/dI against the next code, all printed by the model
-bench. The worst point is BAND 0, CODE 0 at every corner (VTUNE 0.2 V at tt and ff, 0.58 V at
-ss), where the pair's Leeson term and the varactor bias resistors' FM term set the total; the
-tail's FM term lies 14 dB or more below it. The phase-noise stretch row holds at tt. The filter
-benefit is the shorted core's worst total less the filtered core's, each core at its own
-operating points; it misses its 3 dB stretch and is listed in `signoff/pending` with the reason.
-The shorted core runs at 16 frozen phases, and its worst point's F moved by at most 1.4% from
-16 to 32 phases in this run. The drawn core's configuration (signoff/core.toml) has zero DRC
-errors in both decks and LVS matched for all four leaves. Every DC path of the pair and tail is
-within the kit's current limits derated to 125 C (`design/current/`). The tank amplitude is
-0.49 V at CODE 0, BAND 3 and 1.01 V at CODE 7, BAND 0 at tt, 0.44 V and 0.90 V at ss, and
-0.55 V and 1.12 V at ff, inside the detector's range of 0.4 to 1.2 V.
+ngspice has no periodic noise analysis, with each judged point's own operating point from
+driven runs of the extracted macro without its coil. The worst point is BAND 0, CODE 0 at
+every corner. The filter benefit misses its 3 dB stretch and is listed in `signoff/pending`
+with the reason. The project's extraction drops Magic's m4 to m3 overlap under every MIM,
+which lowers the band edges' capacitance (design notes, MIM overlap in the extraction). Every
+drawn leaf has zero DRC errors in both decks and matches its schematic in LVS, and every DC
+path of the pair, tail, buffer, detector and comparator is within the kit's current limits
+derated to 125 C (`design/current/`). The tank amplitude at CODE 0, BAND 3 is 0.45 V at ss
+with VTUNE 0.8 V and 0.396 V with 0.2 V, 4 mV under the detector's 0.4 V lower edge (an open
+case in the pending list), and 1.13 V at CODE 7, BAND 0 at ff.
 
 Outside CI, `make crossings` runs the short benches at five crossings of supply, temperature
-and passives on commit 068c4f9, and every row holds there (doc/crossings.md). The design notes
-record each run with its command.
+and passives on commit 068c4f9, before the last three leaves were drawn (doc/crossings.md).
+The design notes record each run with its command.
 
 ![Drawn varactor](doc/layout_varactor.png)
 
