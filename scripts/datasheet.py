@@ -381,14 +381,19 @@ def spectrum_dbm(t, v, r_load=LOAD_OHM):
     return np.fft.rfftfreq(grid.size, step), 10 * np.log10(np.maximum(power, 1e-30))
 
 
-def detector_points(figures):
-    """Peak differential amplitude and DET - DREF at each step of the detector bench."""
+DETECTOR_SWEEP = ("04", "06", "08", "10", "12")
+DETECTOR_IN_PLACE = ("bottom", "top02", "top08")
+
+
+def detector_points(figures, names=None):
+    """Differential peak amplitude and DET - DREF at each sweep step, or at each point read in place."""
+    keys = names or [f"sweep{tag}" for tag in DETECTOR_SWEEP]
     points = []
-    for step in range(1, 6):
-        names = [f"d{step}", f"hi{step}", f"lo{step}"]
-        if not all(name in figures for name in names):
-            raise DatasheetError(f"the detector record has no {', '.join(names)} lines")
-        points.append((0.5 * (figures[f"hi{step}"] - figures[f"lo{step}"]), figures[f"d{step}"]))
+    for key in keys:
+        wanted = [f"{key}_amplitude_v", f"{key}_transfer_v"]
+        if not all(name in figures for name in wanted):
+            raise DatasheetError(f"the detector record has no {', '.join(wanted)} lines")
+        points.append((figures[wanted[0]], figures[wanted[1]]))
     return points
 
 
@@ -535,11 +540,14 @@ def plot_tuning(runs, out):
 
 def plot_detector(run, out):
     points = {}
+    in_place = {}
     corners = [corner["name"] for corner in run.corners]
     for corner in corners:
         folder = run.bench_folder("detector", corner)
-        if (folder / "run.log").exists():
-            points[corner] = detector_points(read_figures(folder))
+        if (folder / "command.log").exists():
+            figures = read_figures(folder)
+            points[corner] = detector_points(figures)
+            in_place[corner] = detector_points(figures, DETECTOR_IN_PLACE)
     missing = []
     if len(points) < len(corners):
         missing.append("the detector bench at " + ", ".join(corner for corner in corners if corner not in points))
@@ -549,11 +557,13 @@ def plot_detector(run, out):
     amplitudes = np.linspace(0.4, 1.2, 2)
     axes.plot(amplitudes, amplitudes / 2, "k--", linewidth=1, label="half the peak amplitude")
     for corner, pairs in points.items():
-        axes.plot(*zip(*pairs), "o-", label=corner)
+        line, = axes.plot(*zip(*pairs), "o-", label=f"{corner}, tank waveform")
+        axes.plot(*zip(*in_place[corner]), "s", color=line.get_color(), markerfacecolor="none",
+                  label=f"{corner}, in place")
     axes.set_xlabel("Differential peak amplitude (V)")
     axes.set_ylabel("DET - DREF (V)")
     axes.grid(True, alpha=0.3)
-    axes.legend()
+    axes.legend(fontsize="small")
     path = Path(out) / "datasheet_detector.png"
     _save(plt, figure, path)
     return path, missing
@@ -868,7 +878,8 @@ def render(runs, root, out, date, commit):
     detector, absent = plot_detector(tank, out)
     missing += absent
     lines += _plot_block(detector, out, "Detector transfer, DET - DREF against the differential peak amplitude "
-                         "at every corner, with half the amplitude dashed.", "detector transfer")
+                         "at every corner, driven by the tank's own waveform (lines) and read in place in the "
+                         "oscillating macro (squares), with half the amplitude dashed.", "detector transfer")
     startup, absent = plot_startup(tank, out)
     missing += absent
     lines += _plot_block(startup, out, "Start-up at ss (1.62 V, -40 C) from a 10 mV imbalance, envelope of the "

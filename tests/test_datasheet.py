@@ -272,16 +272,26 @@ def test_garbled_or_inconsistent_spectra_fail(change):
         datasheet.noise_curves(record, "case")
 
 
-def test_detector_points_take_half_the_peak_to_peak():
+def test_detector_points_pair_amplitude_and_transfer():
     figures = {}
-    for step in range(1, 6):
-        figures.update({f"d{step}": 0.1 * step, f"hi{step}": 0.2 * step, f"lo{step}": -0.2 * step})
+    for step, tag in enumerate(datasheet.DETECTOR_SWEEP, start=1):
+        figures.update({f"sweep{tag}_amplitude_v": 0.2 * step, f"sweep{tag}_transfer_v": 0.1 * step})
     points = datasheet.detector_points(figures)
     assert points[0] == pytest.approx((0.2, 0.1))
     assert points[4] == pytest.approx((1.0, 0.5))
-    del figures["d3"]
+    del figures["sweep08_transfer_v"]
     with pytest.raises(datasheet.DatasheetError):
         datasheet.detector_points(figures)
+
+
+def test_detector_points_in_place():
+    figures = {"bottom_amplitude_v": 0.45, "bottom_transfer_v": 0.22, "top02_amplitude_v": 0.86,
+               "top02_transfer_v": 0.41, "top08_amplitude_v": 1.02, "top08_transfer_v": 0.49}
+    points = datasheet.detector_points(figures, datasheet.DETECTOR_IN_PLACE)
+    assert [value for point in points for value in point] == pytest.approx([0.45, 0.22, 0.86, 0.41, 1.02, 0.49])
+    del figures["top02_amplitude_v"]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.detector_points(figures, datasheet.DETECTOR_IN_PLACE)
 
 
 def test_tank_table_forms(tmp_path):
