@@ -52,7 +52,7 @@ proc cut_count {layer width height} {
     return [expr {max($columns, 0) * max($rows, 0)}]
 }
 
-# Worst currents at ff, 1.98 V, 125 C with margin (mA): a replica leg, a follower, the DET sink
+# Worst currents at ff, 1.98 V, 125 C with margin (mA): a replica leg, a follower, the HOLD sink
 set i_replica 0.03
 set i_follower 0.01
 set i_sink 0.005
@@ -70,21 +70,25 @@ sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v
     {w 4 l 8 nf 4 guard 1}]
 load sink_narrow -silent
 sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
-    {w 2 l 8 nf 1 guard 1}]
+    {w 1.8 l 8 nf 1 guard 1}]
 load det_couple -silent
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 40 l 40}]
 load det_hold -silent
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 11 l 11}]
+load det_tap -silent
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 7 l 7}]
 # The generator's guard ring around a long resistor comes out broken, so the resistor is drawn
 # bare over the substrate, which is its VSS body.
-load det_bias -silent
-sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
-    {l 60 guard 0}]
+foreach {cell length} {det_bias 60 det_tap_bias 21 det_output 6} {
+    load $cell -silent
+    sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
+        [list l $length guard 0]]
+}
 
 load detector -silent
 
 # Buses below the row, m4, 0.6 um wide
-set bus_names {TANKP TANKN GATEP GATEN VB VREF VDD DET DREF DTH NBIAS VSS}
+set bus_names {TANKP TANKN GATEP GATEN VB VREF VDD HOLD DREF DTH NBIAS VSS DET}
 set index 0
 foreach net $bus_names {
     set bus($net) [expr {-7.0 - 1.2 * $index}]
@@ -103,6 +107,13 @@ proc drop {x y_line net} {
     rect m3 [expr {$x - 0.25}] $y_line [expr {$x + 0.25}] $y_bus
     square via2 $x $y_line 0.2
     square via3 $x $y_bus 0.2
+}
+
+# Resistor head: the generator's m1 widened, with via1 and an m2 pad
+proc head {x y} {
+    rect m1 [expr {$x - 0.175}] [expr {$y - 1.0}] [expr {$x + 0.175}] [expr {$y + 1.0}]
+    square via1 $x $y 0.13
+    square m2 $x $y 0.3
 }
 
 # One device: generator cell, strip straps onto an m2 source line (upper half) and drain line
@@ -182,8 +193,8 @@ set pitch 0.79
 set row {
     det_n9 -26.595 M6 VDD VREF DTH
     det_n8 -16.17  M4 VDD VB DREF
-    det_n6 -4.225  M1 TANKP GATEP DET
-    det_n6 4.225   M2 TANKN GATEN DET
+    det_n6 -4.225  M1 TANKP GATEP HOLD
+    det_n6 4.225   M2 TANKN GATEN HOLD
     det_n9 13.86   M4 VDD VB DREF
     det_n8 31.03   M6 VDD VREF DTH
 }
@@ -246,10 +257,10 @@ rect mcon [expr {$left - 1.0}] 4.065 [expr {$right + 1.0}] 4.235
 rect m1 [expr {$left - 1.2}] 3.95 [expr {$right + 1.2}] 4.35
 
 # SINKS
-# DREF and DTH sinks either side of the DET sink, on the substrate, gates on NBIAS
+# DREF and DTH sinks either side of the HOLD sink, on the substrate, gates on NBIAS
 set ys -25.5
 device sink_wide -23.3 $ys 4 8.29 8 2.0 0 source {1}
-device sink_narrow 0 $ys 1 8.29 8 1.0 0 source {1}
+device sink_narrow 0 $ys 1 8.29 8 0.9 0 source {1}
 device sink_wide 23.3 $ys 4 8.29 8 2.0 0 source {1}
 foreach {xc drain} {-23.3 DREF 23.3 DTH} {
     drop [expr {$xc - 1.0}] [expr {$ys + 1.0}] VSS
@@ -260,26 +271,49 @@ foreach {xc drain} {-23.3 DREF 23.3 DTH} {
     path_track [string tolower $drain]_sink_vss_drop met3 [expr {$xc - 1.0}] [expr {$ys + 1.0}] [expr {$xc - 1.0}] \
         $bus(VSS) 0.5 $i_replica
 }
-drop 2.8 [expr {$ys + 2.3}] NBIAS
-path_track det_sink_drop met3 1.2 [expr {$ys - 0.5}] 1.2 $bus(DET) 0.5 $i_sink
+drop 2.8 [expr {$ys + 2.2}] NBIAS
+path_track hold_sink_drop met3 1.2 [expr {$ys - 0.45}] 1.2 $bus(HOLD) 0.5 $i_sink
 path_track vss_bus met4 $bus_left $bus(VSS) $bus_right $bus(VSS) 0.6 [expr {2 * $i_replica + $i_sink}]
 path_track vdd_bus met4 $bus_left $bus(VDD) $bus_right $bus(VDD) 0.6 [expr {2 * $i_replica}]
 
 # HOLD CAPACITOR
-# Under the DET sink, reached between the coupling MIMs. The bottom plate is widened over its
-# whole width before the VSS line leaves it, because a narrow m3 line near the MIM's edge breaks
-# capm.11. DET comes down on m4 from the top plate.
+# Under the HOLD sink, reached between the coupling MIMs. The bottom plate is widened over its
+# whole width at both edges, because a narrow m3 line near the MIM's edge breaks capm.11.
+# HOLD comes down on m4 from the top plate.
 set yh -84.0
 place det_hold 0 $yh
 rect m3 -6.43 [expr {$yh + 5.6}] 6.43 [expr {$yh + 7.1}]
-rect m3 -1.45 $bus(VSS) -0.95 [expr {$yh + 7.0}]
-square via2 -1.2 [expr {$ys + 0.5}] 0.2
+rect m3 -6.43 [expr {$yh - 7.6}] 6.43 [expr {$yh - 5.6}]
+square via2 -1.2 [expr {$ys + 0.45}] 0.2
 square via3 -1.2 $bus(VSS) 0.2
-rect m3 0.95 $bus(DET) 1.45 -75.0
-square via2 1.2 [expr {$ys - 0.5}] 0.2
-square via3 1.2 $bus(DET) 0.2
+rect m3 0.95 $bus(HOLD) 1.45 -75.0
+square via2 1.2 [expr {$ys - 0.45}] 0.2
+square via3 1.2 $bus(HOLD) 0.2
 square via3 1.2 -75.0 0.2
 rect m4 0.9 [expr {$yh + 5.0}] 1.5 -74.7
+
+# OUTPUT AND TAP RESISTORS
+# Tap bias, R3
+set yt -60.0
+place det_tap_bias -1.2 $yt
+foreach y [list [expr {$yt + 11.5}] [expr {$yt - 11.5}]] {
+    head -1.2 $y
+    square via2 -1.2 $y 0.2
+}
+rect m3 -1.45 $bus(VSS) -0.95 [expr {$yt + 11.2}]
+rect m3 -1.45 [expr {$yt - 11.2}] -0.95 [expr {$yh + 6.0}]
+
+# Output, R4
+set xo 3.8
+set yo -40.0
+place det_output $xo $yo
+head $xo [expr {$yo - 4.0}]
+rect m2 1.2 [expr {$yo - 4.3}] $xo [expr {$yo - 3.7}]
+square via2 1.2 [expr {$yo - 4.0}] 0.2
+head $xo [expr {$yo + 4.0}]
+square via2 $xo [expr {$yo + 4.0}] 0.2
+rect m3 [expr {$xo - 0.25}] [expr {$yo + 3.7}] [expr {$xo + 0.25}] $bus(DET)
+square via3 $xo $bus(DET) 0.2
 
 # COUPLING CAPACITORS AND GATE BIAS
 # Mirrored about the axis. Each bias resistor's VB end sits on the VB bus and its gate end
@@ -313,6 +347,21 @@ foreach side {-1 1} {
     rect m3 [expr {$side * 45.5 - 0.3}] [expr {$yc + 20.0}] [expr {$side * 45.5 + 0.3}] $bus($tank)
     square via3 [expr {$side * 45.5}] $bus($tank) 0.2
 }
+
+# COMMON-MODE TAPS
+# Mirrored about the axis beside the hold MIM, and each bottom plate joins its coupling MIM's
+# bottom plate on m3. The hold's top plate covers its bottom plate on m4, so the taps' top plates
+# reach the bottom plate on an m4 line under the hold MIM.
+set yp -80.0
+foreach side {-1 1} {
+    set x [expr {$side * 12.5}]
+    place det_tap $x $yp [expr {$side < 0 ? "" : "h"}]
+    rect m3 [expr {$x - 4.43}] [expr {$yp + 3.6}] [expr {$x + 4.43}] [expr {$yc - 20.1}]
+    set xt [expr {$x + $side * 0.73}]
+    rect m4 [expr {$xt - 0.5}] [expr {$yp - 3.0}] [expr {$xt + 0.5}] [expr {$yh - 7.4}]
+}
+rect m4 -13.73 [expr {$yh - 7.4}] 13.73 [expr {$yh - 6.6}]
+rect via3 -2.0 [expr {$yh - 7.2}] 2.0 [expr {$yh - 6.8}]
 
 # PORTS
 foreach net {TANKP TANKN VB VREF DET DREF DTH NBIAS VDD VSS} {

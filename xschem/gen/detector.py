@@ -28,17 +28,26 @@ def detector():
         ("res", ("R1", 0.35, 60, "VB", "GATEP", "VSS",
                  "gate bias, 56 kohm keeps the tank loss near 0.25% and the high-pass corner near 0.9 MHz")),
         ("res", ("R2", 0.35, 60, "VB", "GATEN", "VSS", "gate bias, same as R1")),
-        ("mos", ("nfet_01v8_lvt", "M1", 16, 0.5, 4, "TANKP", "GATEP", "DET", "DET",
-                 "follower, own p-well, 8 um2 for matching, 0.7 uA average. The drain on its own tank node holds "
+        ("mos", ("nfet_01v8_lvt", "M1", 16, 0.5, 4, "TANKP", "GATEP", "HOLD", "HOLD",
+                 "follower, own p-well, 8 um2 for matching, 0.6 uA average. The drain on its own tank node holds "
                  "Vds at the conduction peak near the replicas' Vds at every amplitude, so DIBL cancels")),
-        ("mos", ("nfet_01v8_lvt", "M2", 16, 0.5, 4, "TANKN", "GATEN", "DET", "DET", "follower, same as M1")),
-        ("cap", ("C3", 11, 11, 1, "DET", "VSS",
-                 "hold, 0.25 pF and the comparator input droop about 3 V/us with M3, ripple under 1 mV")),
-        ("mos", ("nfet_01v8", "M3", 2, 8, 1, "DET", "NBIAS", "VSS", "VSS",
-                 "DET sink, 1.4 uA keeps the followers in weak inversion and DET settling near 10 ns, L 8 for matching")),
+        ("mos", ("nfet_01v8_lvt", "M2", 16, 0.5, 4, "TANKN", "GATEN", "HOLD", "HOLD", "follower, same as M1")),
+        ("cap", ("C3", 11, 11, 1, "HOLD", "TANKCM",
+                 "hold, 0.25 pF on the tank's common mode rather than VSS. The tank carries up to 0.1 V of "
+                 "common mode at 2f0, which moves each node's peak, and the hold node now moves with it")),
+        ("cap", ("C4", 7, 7, 1, "TANKCM", "TANKP",
+                 "common-mode tap, 0.1 pF a side, ten times the load that the hold puts on TANKCM")),
+        ("cap", ("C5", 7, 7, 1, "TANKCM", "TANKN", "common-mode tap, same as C4")),
+        ("res", ("R3", 0.35, 21, "TANKCM", "VSS", "VSS", "tap bias, 20 kohm, a time constant of about 5 ns")),
+        ("res", ("R4", 0.35, 6, "HOLD", "DET", "VSS",
+                 "output, 5.6 kohm keeps the pin's and the comparator's capacitance off the hold node at 2f0, "
+                 "while DET settles in under 10 ns")),
+        ("mos", ("nfet_01v8", "M3", 1.8, 8, 1, "HOLD", "NBIAS", "VSS", "VSS",
+                 "hold sink, 1.26 uA keeps the followers in weak inversion and centres the transfer error over "
+                 "0.4 to 1.2 V between -40 and 125 C, L 8 for matching")),
         ("mos", ("nfet_01v8_lvt", "M4", 52, 0.5, 13, "VDD", "VB", "DREF", "DREF",
                  "replica, own p-well, 26 um2 for matching, about six times a follower's average current density")),
-        ("mos", ("nfet_01v8", "M5", 16, 8, 4, "DREF", "NBIAS", "VSS", "VSS", "replica sink, eight times M3, 13.5 uA")),
+        ("mos", ("nfet_01v8", "M5", 16, 8, 4, "DREF", "NBIAS", "VSS", "VSS", "replica sink, 13.5 uA")),
         ("mos", ("nfet_01v8_lvt", "M6", 52, 0.5, 13, "VDD", "VREF", "DTH", "DTH", "threshold replica, own p-well, same as M4")),
         ("mos", ("nfet_01v8", "M7", 16, 8, 4, "DTH", "NBIAS", "VSS", "VSS", "threshold sink, same as M5")),
     ])
