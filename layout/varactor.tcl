@@ -40,7 +40,7 @@ sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_m
     {w 30.7 l 30.7 nx 1 ny 4}]
 load var_trim -silent   ;# sets the top of BAND 0
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-    {w 16.4 l 16.4}]
+    {w 14.6 l 14.6}]
 load var_bias -silent   ;# the kit's 1.41 um width, length from the schematic
 sky130::sky130_fd_pr__res_high_po_1p41_draw [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] \
     [list l $bias_length guard 0]]
@@ -50,8 +50,8 @@ set rows {}
 for {set k 0} {$k < 16} {incr k} { lappend rows [expr {28.1 + 4.0 * $k}] }
 set xm 15.1     ;# centre of the varactor rows
 set xg 31.85    ;# gate column and bias resistor
-set xt 10.3     ;# trim MIM
-set yt 10.9
+set xt 9.4      ;# trim MIM, lower left corner on its straps
+set yt 10.0
 set xc 54.6     ;# coupling MIM column
 set yc 68.0
 set yr [expr {[lindex $rows end] + 1.8 + 3.1 + $bias_length / 2.0}]
@@ -113,16 +113,18 @@ foreach side {1 -1} {
     rect m3 [expr {$xc - 16.28}] -1.4 [expr {$xc + 16.28}] [expr {$yc + 64.0}]
     rect via3 [expr {$xc - 16.05}] -1.2 [expr {$xc + 16.05}] 1.8
     rect m4 3.0 -1.4 [expr {$xc + 16.28}] 2.0
-    rect m4 3.0 1.9 18.0 [expr {$yt - 7.9}]
+    # The strap must end short of the trim MIM's bottom plate contacts on its right,
+    # which are on VSS.
+    rect m4 3.0 1.9 [expr {$xt + 6.8}] [expr {$yt - 7.0}]
 
     # Trim bottom plate to VSS across the axis
-    rect m3 0 [expr {$yt - 8.0}] 2.0 [expr {$yt + 8.0}]
+    rect m3 0 [expr {$yt - 7.1}] 2.0 [expr {$yt + 7.1}]
 }
 set side 1
 
 # AXIS SPINE AND VTUNE
 rect m2 -0.8 -1.5 0.8 135.5
-rect via2 -0.7 [expr {$yt - 7.8}] 0.7 [expr {$yt + 7.8}]
+rect via2 -0.7 [expr {$yt - 6.9}] 0.7 [expr {$yt + 6.9}]
 set yv [expr {$yr + $bias_length / 2.0 + 1.0}]
 rect m1 [expr {-$xg - 0.66}] [expr {$yv - 0.6}] [expr {$xg + 0.66}] [expr {$yv + 0.6}]
 

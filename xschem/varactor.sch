@@ -24,8 +24,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -200 0 0 {name=CVP W=30.7 L=30.7 MF=4 mode
 T {coupling cap, twice the varactor at 1.4 V so the gate sees most of the swing} 190 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 150 -230 0 0 {name=l8 lab=VGP}
 C {devices/lab_pin.sym} 150 -170 0 0 {name=l9 lab=TANKP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -200 0 0 {name=CTP W=16.4 L=16.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {fixed trim, sets the top of BAND 0 at ss, 1.62 V, 125 C and with high MIM at ff} 290 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -200 0 0 {name=CTP W=14.6 L=14.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {fixed trim, sets the top of BAND 0 at ss, 1.62 V, 125 C and with high MIM at ff, with the detector's common-mode taps in place} 290 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 250 -230 0 0 {name=l10 lab=TANKP}
 C {devices/lab_pin.sym} 250 -170 0 0 {name=l11 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MVN L=0.26 W=1600 nf=800 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -43,7 +43,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 550 -200 0 0 {name=CVN W=30.7 L=30.7 MF=4 mode
 T {coupling cap, twice the varactor at 1.4 V so the gate sees most of the swing} 590 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 550 -230 0 0 {name=l19 lab=VGN}
 C {devices/lab_pin.sym} 550 -170 0 0 {name=l20 lab=TANKN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 650 -200 0 0 {name=CTN W=16.4 L=16.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {fixed trim, sets the top of BAND 0 at ss, 1.62 V, 125 C and with high MIM at ff} 690 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 650 -200 0 0 {name=CTN W=14.6 L=14.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {fixed trim, sets the top of BAND 0 at ss, 1.62 V, 125 C and with high MIM at ff, with the detector's common-mode taps in place} 690 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 650 -230 0 0 {name=l21 lab=TANKN}
 C {devices/lab_pin.sym} 650 -170 0 0 {name=l22 lab=VSS}

@@ -8,7 +8,7 @@ OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().paren
 P = dict(
     pair_w=96, pair_nf=24,
     var_w=1600, var_nf=800, var_l=0.26, var_cap=30.7, var_cap_mf=4, var_res_w=1.41, var_res_l=1.2,
-    trim=16.4, trim_mf=1,
+    trim=14.6, trim_mf=1,
     lsb_cap=15.55, msb_cap=22.1, lsb_sw=240, msb_sw=480, bank_res_l=21,
     ctail_mf=6, cfilt_mf=3, rfilt_l=310, mirror_l=0.8, mirror_finger=24, ckick=15.5,
 )
@@ -146,7 +146,8 @@ def varactor(p):
         s.cap(f"CV{side}", x + 150, -200, p["var_cap"], p["var_cap"], p["var_cap_mf"], f"VG{side}", f"TANK{side}",
               "coupling cap, twice the varactor at 1.4 V so the gate sees most of the swing")
         s.cap(f"CT{side}", x + 250, -200, p["trim"], p["trim"], p["trim_mf"], f"TANK{side}", "VSS",
-              "fixed trim, sets the top of BAND 0 at ss, 1.62 V, 125 C and with high MIM at ff")
+              "fixed trim, sets the top of BAND 0 at ss, 1.62 V, 125 C and with high MIM at ff, with the detector's "
+              "common-mode taps in place")
     return s
 
 
