@@ -43,8 +43,9 @@ lteen vdd outn 100n
 cdcn outn loadn 50p
 rloadn loadn 0 50
 
-* Each run starts from a 0.3 V differential swing, near the settled amplitude.
-.ic v(tankp)={vsupply + 0.15} v(tankn)={vsupply - 0.15}
+* Each run starts from its own operating point with a 20 fC differential kick (5 to 10 mV), as
+* the start-up bench does, so that the slow nodes start where the running bias puts them.
+ikick tankn tankp pulse(0 200u 1n 20p 20p 100p 1)
 
 .save v(tankp) v(tankn)
 .control
@@ -53,6 +54,7 @@ let supplies[0] = 1.62
 let supplies[1] = 1.8
 let supplies[2] = 1.98
 let freq = vector(12)
+let drift = vector(12)
 let worst = 0
 let band = 0
 while band < 4
@@ -65,14 +67,17 @@ while band < 4
     let volts = supplies[step]
     alterparam vsupply = $&volts
     reset
-    tran 1n 110n 0 4p
+    tran 1n 150n 0 4p
     let vdiff = v(tankp) - v(tankn)
-    meas tran first when vdiff=0 rise=100
-    meas tran last when vdiff=0 rise=200
-    let period = (last - first)/100
+    meas tran first when vdiff=0 rise=150
+    meas tran middle when vdiff=0 rise=225
+    meas tran last when vdiff=0 rise=300
+    let period = (last - first)/150
+    let change = ((last - middle) - (middle - first))/(middle - first)
     set tranplot = $curplot
     setplot const
     let freq[3*band + step] = 1/{$tranplot}.period
+    let drift[3*band + step] = 1e6*abs({$tranplot}.change)
     let step = step + 1
   end
   let band = band + 1
@@ -91,7 +96,8 @@ while band < 4
 end
 let f_band0_mid_ghz = freq[1]/1e9
 let f_band3_mid_ghz = freq[10]/1e9
+let drift_ppm = vecmax(drift)
 let pushing_mhz_per_v = worst/1e6
-print f_band0_mid_ghz f_band3_mid_ghz pushing_mhz_per_v
+print f_band0_mid_ghz f_band3_mid_ghz drift_ppm pushing_mhz_per_v
 .endc
 .end
