@@ -759,7 +759,8 @@ def render(runs, root, out, date, commit):
         "",
         "## Results",
         "",
-        "Each figure is the worst at its corner. A mismatch row gives the worst and the mean of its samples. "
+        "Each figure is the worst of the conditions that its bench runs at that corner. A mismatch row gives "
+        "the worst and the mean of its samples. "
         f"The source is the netlist that the bench simulated: layout means the drawn leaves{drawn} from their "
         "extraction, with the other blocks as schematics. A stretch row gates nothing. "
         "n/a marks a corner that the row does not judge.",
@@ -773,6 +774,9 @@ def render(runs, root, out, date, commit):
         cells = [row["cells"].get(corner, "n/a") for corner in corners]
         lines.append(f"| {name} | {spec.get('about', '')} | {limit_text(spec)} | " + " | ".join(cells)
                      + f" | {row['source']} | {row['status']} | {row['run'].name}, {run_label} |")
+
+    lines += ["", "The second harmonic is read at CODE 7, BAND 0, VTUNE 0.8 V. At VTUNE 0.2 V it is higher and "
+              "nearer the limit."]
 
     absent = [row["spec"]["name"] for row in rows if row["worst"] is None]
     if absent:
@@ -862,11 +866,13 @@ def render(runs, root, out, date, commit):
     if not measured:
         lines.append(f"Stress: {NOT_MEASURED}, as the macro bench's records at ff hold none of these figures.")
         missing.append("stress figures of the macro bench at ff")
-    elif over:
-        listed = over[0] if len(over) == 1 else ", ".join(over[:-1]) + " and " + over[-1]
-        lines.append(f"These peaks exceed the nominal rating: {listed}.")
     else:
-        lines.append("None of the measured peaks exceeds the nominal rating.")
+        if over:
+            listed = over[0] if len(over) == 1 else ", ".join(over[:-1]) + " and " + over[-1]
+            lines.append(f"These peaks exceed the nominal rating: {listed}.")
+        lines.append("The table covers the pair and the varactor. The band bank's off switches, whose drains ride "
+                     "the tank swing above VDD while their gates are at 0 V, see a drain-to-gate peak above the "
+                     f"{number(RATING_V)} V rating.")
 
     # Plots
     lines += ["", "## Plots", ""]
