@@ -39,8 +39,18 @@ FLAG_RATE = 0.4e6
 FLAG_END = FLAG_START + 2 * FLAG_SPAN / FLAG_RATE
 
 
+# A reading that still moves by more than this between its last two windows is not settled.
+DRIFT_LIMIT_MV = 3.0
+
+
 class BenchError(Exception):
     pass
+
+
+def settled(name, drift_mv):
+    if not abs(drift_mv) <= DRIFT_LIMIT_MV:
+        raise BenchError(f"{name}: DET - DREF still moves by {drift_mv:.2f} mV between its last two windows")
+    return drift_mv
 
 
 # IN-PLACE DECK
@@ -308,7 +318,7 @@ def analyse_inplace(path, vdd):
         periods = int(length * f0 * 0.9)
         cm = fourier_terms(t, common, f0, end, periods)[1][1]
         results[name] = {"amplitude_v": amplitude, "transfer_v": transfer, "error_pct": error_pct(transfer, amplitude),
-                         "drift_mv": 1000 * (transfer - early), "f0_hz": f0,
+                         "drift_mv": settled(name, 1000 * (transfer - early)), "f0_hz": f0,
                          "cm_2f0_mv": 1000 * math.hypot(*cm)}
         if name == POINTS[2][0]:
             results["terms"] = (f0, fourier_terms(t, tankp, f0, end, periods),
@@ -323,7 +333,7 @@ def analyse_inplace(path, vdd):
     return results
 
 
-def analyse_sweep(path, count, dwell=SWEEP_DWELL):
+def analyse_sweep(path, count, dwell=SWEEP_DWELL, judged=True):
     data = read_wrdata(path)
     t, tankp = column(data, 1)
     tankn, det, dref = column(data, 2)[1], column(data, 3)[1], column(data, 4)[1]
@@ -336,6 +346,8 @@ def analyse_sweep(path, count, dwell=SWEEP_DWELL):
         early = mean_level(t, det - dref, start - SWEEP_READ, start)
         rows.append({"amplitude_v": amplitude, "transfer_v": transfer, "error_pct": error_pct(transfer, amplitude),
                      "drift_mv": 1000 * (transfer - early)})
+        if judged:
+            settled(f"sweep step {index + 1}", rows[-1]["drift_mv"])
     return rows
 
 
@@ -411,7 +423,8 @@ def main():
         trial = SWEEP_CALIBRATION / amplitude
         run_ngspice(directory, "calibration", sweep_deck(sweep_head, vdd, f0, terms_p, terms_n, [trial],
                                                          SWEEP_CALIBRATION_DWELL, "calibration"))
-        reached = analyse_sweep(os.path.join(directory, "calibration.txt"), 1, SWEEP_CALIBRATION_DWELL)[0]
+        reached = analyse_sweep(os.path.join(directory, "calibration.txt"), 1, SWEEP_CALIBRATION_DWELL,
+                                judged=False)[0]
         gain = reached["amplitude_v"] / SWEEP_CALIBRATION
         if not 0.5 < gain < 1.5:
             raise BenchError(f"the detector's pins reach {reached['amplitude_v']:.3g} V of a "

@@ -56,6 +56,16 @@ def test_error_refuses_no_amplitude():
         bench.error_pct(0.2, 0.0)
 
 
+def test_a_reading_that_still_moves_fails():
+    assert bench.settled("top08", -1.5) == -1.5
+    with pytest.raises(bench.BenchError, match="still moves"):
+        bench.settled("top08", 3.5)
+    with pytest.raises(bench.BenchError, match="still moves"):
+        bench.settled("top08", -3.5)
+    with pytest.raises(bench.BenchError):
+        bench.settled("top08", float("nan"))
+
+
 # FOURIER TERMS
 
 def test_fourier_terms_of_a_known_waveform():
