@@ -699,6 +699,92 @@ first cut. With the follower drains moved back to VDD in a scratch copy, HD2 at 
 -22.97 dBc, so the drains on the tank do not cause the 0.15 dB. The supply bench reads 8.68 mA at CODE 7 and tt (``signoff sim
 signoff/mbaro_tank.toml supply --corner tt``).
 
+Detector read in the running tank
+---------------------------------
+
+The detector bench drove the detector through 135 ohm with a pure differential sine whose common
+mode was held at VDD, and gave 6.35, 6.06 and 6.51% at tt, ss and ff. Read in the oscillating
+macro (CODE 7, BAND 0, VTUNE 0.8 V, DET - DREF against the mean cycle peak of TANKP - TANKN,
+1 pF on DET and on DREF), the same detector read -9.3% at tt, -9.5% at ss and -8.6% at ff, and
+at ss its reading moved from -9.5% (BAND 0, 0.8 V) to +3.7% (BAND 2, 0.6 V) at amplitudes of
+0.95 and 0.77 V. These come from a scratch deck of the macro run with ``signoff sim`` on 47183fb
+(2026-12-25).
+
+The cause is the tank's common mode at twice the carrier, 20 to 100 mV of amplitude on each
+node in these runs. Each follower takes its node's peak about the node's mean, which the gate
+bias sets at VB, so the common mode's value at the carrier's peak adds to the reading. Its phase
+against the carrier moves with the band and the tune, so the error moved by about 13% between
+points of nearly equal amplitude. A peak against the node's valley would not see it, because a
+2f0 term repeats every half cycle, but the followers only see the peak.
+
+The hold MIM is now referenced to the tank's common mode instead of VSS. Two 7 by 7 um MIMs take
+TANKCM from TANKP and TANKN, and 20 kohm of res_high_po holds it at VSS. The hold node (HOLD)
+then moves with the same common mode that moves the followers' gates, so the voltage held
+across the MIM is the node's peak less the common mode at that instant. A 5.6 kohm res_high_po
+separates HOLD from the DET pin, whose 1 pF would otherwise hold HOLD still at 2f0. The taps load
+each tank node with about 0.1 pF more. The hold sink went from 1.4 to 1.26 uA (W 1.8 um) to
+centre the transfer again. The ports, the transfer constant and the replicas are unchanged.
+
+The taps lowered every band edge by 1.4 to 1.8%, and at ff, 1.98 V, 125 C with high MIM the top
+band edge fell to 2.546 GHz, under the 2.55 GHz limit (``signoff sim`` of the tuning bench on the
+macro's configuration with that corner added, 2026-12-25). The varactor's trim MIMs, which set
+the top of BAND 0, went from 16.4 to 14.6 um, 0.113 pF less on each node. The same runs then
+gave 2.588 GHz there, 2.607 GHz at ss, 1.62 V, 125 C, and 2.680 and 2.693 GHz at ss and ff, where
+the old circuit gave 2.678 and 2.693. signoff/core.toml, whose fixture holds the detector's
+schematic, gave a coverage of 51.9 MHz at ff with both changes, against 54.7 MHz in the CI run of
+eacc0d8.
+
+In the schematic the common mode cancels almost fully: at ss, BAND 0 at 0.8 V and BAND 2 at
+0.6 V read -5.3% and -5.2%, and tt at 0.8 V -4.9%, where the old circuit read -9.1%, +1.7% and
+-8.1% with the same tank load. In the drawn cell HOLD carries about 65 fF of its own (the
+followers' p-wells, the sink and the bus), and TANKCM about 15 fF, so roughly 60% of the common
+mode cancels.
+
+What remains is the followers' weak-inversion curvature: the transfer reads high at 0.4 V when
+hot and low at the top of the range when cold. With the drawn cell, ``signoff sim
+signoff/mbaro_tank.toml detector`` at tt, ss and ff with its four crossings of supply and
+temperature each (2026-12-25) gave in-place errors from -6.7% (ff, 1.62 V, -40 C, top of the
+range) to +4.0% (ss, 1.62 V, 125 C, bottom), and +6.8% at 0.35 V of the tank's own waveform at
+ff. Every point is inside the specification's 10%, but the 5% design target is missed at the top
+of the range and at 0.4 V when hot. A replica narrower than 52 um moves the hot bottom up as much
+as it lifts the cold top, so the replica was kept.
+
+The bench is now scripts/detector_bench.py. It runs the macro once, in rising amplitude so that
+the hold settles from below: BAND 3, CODE 0 at 0.2 V, then BAND 0, CODE 7 at 0.2 V, then the
+flag, then BAND 0, CODE 7 at 0.8 V. With 1 pF on DET the hold settles as C n UT / I, about 45 ns,
+so each point gets 260 ns, and each prints its drift over its last 40 ns. The flag is read at
+BAND 0, CODE 7, 0.2 V by a VREF ramp up and back down through the trip, centred on the
+detector's own reading, and the two trips are averaged, because the comparator lags about 35 ns
+at 0.4 mV/ns. The bench then drives the drawn detector and comparator with the node waveforms of
+the 0.8 V point (five harmonics and the common mode), scaled to 0.4 to 1.2 V at the detector's
+pins through 135 ohm. The scale ramps over 20 ns, because a step leaves a DC step on the
+coupling MIMs that decays with the gate bias (56 kohm and 3.2 pF, 180 ns) and read +25% at the
+first step of a trial run. A run takes about 3 CPU minutes. The detector row judges the worst of
+the in-place points and the sweep at each corner; detector_crossings, flag_in_place and
+flag_in_place_crossings are the project's own rows in signoff/mbaro_tank.toml.
+
+The present detector on this bench before the change (the bench run on a copy of 47183fb with
+``signoff sim``, 2026-12-25) gave 9.54% at tt, 9.84% at ss, 8.80% at ff and 8.53% at ss, 1.62 V,
+125 C, every one at BAND 0, CODE 7, 0.8 V, and a flag error of 2.0 to 2.9% at 0.2 V. So it did
+not fail the 10% row here. The amplitudes at BAND 0, CODE 7, 0.2 V were 0.86, 0.82 and 0.91 V
+at tt, ss and ff, not the 1.13 to 1.19 V of the case that raised this, and at 0.2 V the common
+mode happened to lift the old reading (-3.4 to -4.0%).
+
+Pushing read before the frequency settled
+-----------------------------------------
+
+The pushing bench started each run with the tank nodes held at 0.15 V either side of VDD by .ic,
+so that the slow nodes (the varactor gates, the tail's CS and TD, the coupling MIMs of the
+buffer and the detector) started away from the values that the running tank gives them, and it
+read the frequency over cycles 100 to 200 while these still moved. The frequency then drifted by
+an amount that grew with the supply, and the bench read 2.5, 4.7 and 4.1 MHz/V at tt, ss and ff
+in the CI run of eacc0d8. Each run now starts from its own operating point with a 20 fC
+differential kick, as the start-up bench does, runs 150 ns and reads cycles 150 to 300. It prints
+drift_ppm, the change of the period between the two halves of that window, worst over the twelve
+runs. ``signoff sim signoff/mbaro_tank.toml pushing --corner tt`` (2026-12-25) gave 8.53 MHz/V
+with 20 ppm of drift. The specification's 50 MHz/V holds by far, but supply ripple must be
+budgeted on the new figures.
+
 Flag bench with FLAG high at the start
 --------------------------------------
 
@@ -2336,17 +2422,21 @@ Island  Device     Active fingers  x (um)   Body and source
 ======  =========  ==============  =======  ===========
 1       M6 (DTH)   7               -26.595  DTH
 2       M4 (DREF)  6               -16.17   DREF
-3       M1         4               -4.225   DET
-4       M2         4               4.225    DET
+3       M1         4               -4.225   HOLD
+4       M2         4               4.225    HOLD
 5       M4 (DREF)  7               13.86    DREF
 6       M6 (DTH)   6               31.03    DTH
 ======  =========  ==============  =======  ===========
 
-Follower and replica gates are contacted at both ends. Twelve m4 buses run under the row and
+Follower and replica gates are contacted at both ends. Thirteen m4 buses run under the row and
 every device reaches them on m3. The three L 8 um sinks sit below the buses on the substrate
-(DREF sink, DET sink, DTH sink), each in a p-tap ring on VSS that is contacted on all sides.
+(DREF sink, HOLD sink, DTH sink), each in a p-tap ring on VSS that is contacted on all sides.
 The coupling MIMs and the 60 um bias resistors are mirrored about the axis, and the hold MIM
-sits on the axis below them. The cell is 10,228 um2.
+sits on the axis below them. The two common-mode taps (7 by 7 um) sit either side of the hold
+MIM, mirrored, each bottom plate joined to its coupling MIM's bottom plate on m3. Their top
+plates come down on m4 to a strip under the hold MIM, whose bottom plate is TANKCM. The tap
+bias (21 um) runs from the VSS line down the axis to TANKCM, and the output resistor (6 um)
+joins the HOLD line to the DET bus, the last bus of the thirteen. The cell is 10,433 um2.
 
 The row uses one finger geometry for every device, but the current density is set by the
 schematic. The replicas run at about six times the followers' average density, as the
@@ -2354,11 +2444,11 @@ schematic's sizing gives it, and this layout does not change that.
 
 Symmetry of the extraction (total capacitance on each net, fF):
 
-=====  =====  =====  =====
-TANKP  TANKN  GATEP  GATEN
-=====  =====  =====  =====
-193.5  198.4  179.4  179.6
-=====  =====  =====  =====
+=====  =====  =====  =====  ======
+TANKP  TANKN  GATEP  GATEN  TANKCM
+=====  =====  =====  =====  ======
+201.3  206.5  179.8  179.9  33.2
+=====  =====  =====  =====  ======
 
 The 2.5% difference on the tank nodes comes mostly from DET's own coupling, which is 4.7 fF to
 TANKP and 5.2 fF to TANKN.
@@ -2369,37 +2459,37 @@ Current paths
 Every current in the leaf is a few tens of microamperes (49 to 57 uA from VDD at the three
 corners, 25 uA of it the tester's bias diode), so minimum-width wiring holds it with a wide
 margin. layout/detector.tcl writes detector.paths.csv as it draws, with 30 uA on each replica
-path, 10 uA on each follower and 5 uA on the DET sink. The copy in design/current/detector.csv
+path, 10 uA on each follower and 5 uA on the HOLD sink. The tap bias and the output resistor
+carry no DC. The copy in design/current/detector.csv
 is checked against the GDS by tests/test_current_paths.py. The least margin in the table is on
 a single via2 or via3 cut (0.156 mA limit at 125 C against 0.030 mA).
 
 Sign-off
 ~~~~~~~~
 
-``signoff run signoff/detector.toml`` (2026-12-24, on the tree committed with this note) gave
-SIGNOFF PASS.
+``signoff run signoff/detector.toml`` on the redrawn cell (2026-12-25, on the working tree of the
+change that took the hold to the tank's common mode) gave SIGNOFF PASS.
 
 - DRC: no violation in KLayout's deck or Magic's full rules.
-- LVS: 12 devices and 10 ports match on the folded extraction.
-- Extraction: 826.8 fF of wiring.
+- LVS: 16 devices and 10 ports match on the folded extraction.
+- Extraction: 580.9 fF of wiring.
 
-The bench benches/detector_alone.sp measures error_pct with the same lines as
-benches/detector.sp, without the comparator. A kit MIM of 13 x 13 um (about 0.35 pF) on DET and
-on DTH stands in for each comparator input gate (W 32, L 2 um), taken to ground as an upper
-bound.
+The bench benches/detector_alone.sp drives the drawn detector alone with a pure differential sine
+through 135 ohm a side, at 0.4 to 1.2 V in 150 ns steps, and judges DET - DREF against half the
+amplitude at its pins. A kit MIM of 13 x 13 um (about 0.35 pF) on DET and on DTH stands in for
+each comparator input gate (W 32, L 2 um), taken to ground as an upper bound. A pure sine has no
+common mode at 2f0, so this row judges the transfer's curvature alone; the macro's detector bench
+judges the detector in place.
 
-======  ====================  =====================
-Corner  error_pct, extracted  error_pct, schematic
-======  ====================  =====================
-tt      6.14%                 4.68%
-ss      5.95%                 not run
-ff      6.41%                 not run
-======  ====================  =====================
+======  ====================
+Corner  error_pct, extracted
+======  ====================
+tt      5.23%
+ss      4.97%
+ff      5.67%
+======  ====================
 
-The limit is 10% at each corner. The extracted figures are the whole run's, and each corner gave
-the same figure alone with ``signoff sim signoff/detector.toml detector --corner CORNER``. The
-schematic figure comes from the same command at tt with ``--schematic``. The extracted
-ratio falls from 0.957 to 0.940 at 1.2 V because of the wiring on the follower gates and on DET.
+The limit is 10% at each corner.
 
 Planted fault
 ~~~~~~~~~~~~~

@@ -394,3 +394,13 @@ The runs named below were made on 2026-12-24 with ``signoff sim signoff/mbaro_ta
      - weakens flag_drawn
      - signoff/comparator.toml lists the drawn detector and the drawn comparator.
      - flag_drawn row; 3.24% at tt without mismatch (signoff sim on that configuration).
+   * - R47
+     - In place, the detector's error followed the tank's 2f0 common mode (ss: -9.5% to +3.7%).
+     - locked row at risk
+     - Hold MIM referenced to the tank's common mode.
+     - In-place and tank-waveform detector bench, every corner and crossing.
+   * - D1
+     - Pushing was read from a 0.15 V start while the frequency still drifted: 2.5 against 8.5 MHz/V at tt.
+     - documented figure low
+     - Start from the operating point with a kick; read 150 to 300 cycles.
+     - pushing row, every corner.

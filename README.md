@@ -55,7 +55,7 @@ is generated from the same run.
 | Flag threshold error, 30 mismatch samples at 0.4 V | at most 10%, tt | 6.15 | | | flag |
 | Whole macro finds and shifts out the flag code | 1 | 1 | 1 | 1 | macro |
 | Output power into 50 ohm, CODE 0, BAND 3, the lower of VTUNE 0.8 and 0.2 V | at least -15 dBm | -10.7 | -11.0 | -10.4 | macro |
-| Second harmonic, CODE 7, BAND 0 | at most -20 dBc | -28.3 | -29.3 | -26.5 | macro |
+| Second harmonic, CODE 7, BAND 0, VTUNE 0.8 V | at most -20 dBc | -28.3 | -29.3 | -26.5 | macro |
 | Supply current at CODE 7 | at most 13 mA, tt | 12.04 | | | supply |
 | Drawn buffer alone at 0.40 V, 2.3 GHz (buffer configuration) | at least -15 dBm | | | -12.1 (worst) | buffer |
 | Drawn detector alone, 0.4 to 1.2 V (detector configuration) | at most 10% | | | 6.52 (worst) | detector |
@@ -114,11 +114,11 @@ last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failur
 | VTUNE | in | 0.2 to 1.4 V | varactor tuning, referred to VSS |
 | BAND[1:0] | in | logic | band bank code, 0 is the highest band |
 | CODE[2:0] | in | logic | tail current code from the sequencer, 3.5 mA plus 0.35 mA a step |
-| EN | in | logic | oscillator and buffer enable |
+| EN | in | logic | oscillator and buffer enable. Raise EN only after VDD and IREF have been on long enough for the tail's gate filter to settle; the start-up figure assumes a settled bias |
 | IREF | in | 25 uA into the macro | bias of every mirror |
 | VB, VREF | in | about 1.0 V, VB + threshold / 2 | detector bias and flag reference from the tester |
 | OUTP, OUTN | out | open drain | into 50 ohm loads through bias tees to VDD |
-| DET, DREF | out | DC | DET minus DREF is half the differential peak amplitude |
+| DET, DREF | out | DC, for a high-impedance meter | DET minus DREF is half the differential peak amplitude. DET comes through 5.6 kohm, and with 1 pF on it the hold settles with a time constant of about 45 ns |
 | FLAG | out | logic | asserted while the amplitude exceeds twice (VREF - VB) |
 | CLK, RST_N, TEST, START_CODE[2:0], SDO, DONE | logic | | 10 MHz tester clock, search and serial read-out |
 
