@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, column, envelope, read_wrdata  # noqa: E402
+from model_bench import OUTPUT_LOADS  # noqa: E402
 
 VB = 1.0
 STEP = 6e-12
@@ -71,18 +72,8 @@ def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
 
-def loads(vdd):
-    return f"""
-* OUTPUT LOADS: BIAS TEES, PADS, 50 OHM
-cpadp outp 0 0.3p
-lteep vdd outp 100n
-cdcp outp loadp 50p
-rloadp loadp 0 50
-cpadn outn 0 0.3p
-lteen vdd outn 100n
-cdcn outn loadn 50p
-rloadn loadn 0 50
-
+def loads():
+    return OUTPUT_LOADS + """
 * TESTER LOADS ON THE DC OUTPUTS, FLAG INTO A KIT INVERTER
 cdet det 0 1p
 cdref dref 0 1p
@@ -124,7 +115,7 @@ cvref vref 0 2p
 {logic_sources(vdd, code, band)}
 xdut vdd 0 vtune band0 band1 code0 code1 code2 en iref vb vref
 + outp outn det dref flag tankp tankn cs td mbaro_tank
-{loads(vdd)}
+{loads()}
 * IMBALANCE: a 40 fC differential kick, about 10 mV on the BAND 3 tank
 ikick tankn tankp pulse(0 400u 2n 20p 20p 100p 1)
 
