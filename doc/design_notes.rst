@@ -741,13 +741,14 @@ followers' p-wells, the sink and the bus), and TANKCM about 15 fF, so roughly 60
 mode cancels.
 
 What remains is the followers' weak-inversion curvature: the transfer reads high at 0.4 V when
-hot and low at the top of the range when cold. With the drawn cell, ``signoff sim
-signoff/mbaro_tank.toml detector`` at tt, ss and ff with its four crossings of supply and
-temperature each (2026-12-25) gave in-place errors from -6.7% (ff, 1.62 V, -40 C, top of the
-range) to +4.0% (ss, 1.62 V, 125 C, bottom), and +6.8% at 0.35 V of the tank's own waveform at
-ff. Every point is inside the specification's 10%, but the 5% design target is missed at the top
-of the range and at 0.4 V when hot. A replica narrower than 52 um moves the hot bottom up as much
-as it lifts the cold top, so the replica was kept.
+hot and low at the top of the range when cold. In the CI run of d190d25 (2026-12-25) the
+detector row read 6.14, 6.30 and 5.94% at tt, ss and ff, the worst crossing 6.67% (ff, 1.62 V,
+-40 C, read in place at BAND 0, CODE 7, 0.8 V), and the highest reading +5.0% (ss, 125 C, the
+tank's own waveform at 0.4 V). The flag read in place was 3.0 to 4.3% at every corner and
+crossing, and flag_offset's 30 samples at 0.4 V fell from 6.15% to 2.36% worst. Every point is
+inside the specification's 10%, but the 5% design target is missed at the top of the range and
+at 0.4 V when hot. A replica narrower than 52 um moves the hot bottom up as much as it lifts the
+cold top, so the replica was kept.
 
 The bench is now scripts/detector_bench.py. It runs the macro once, in rising amplitude so that
 the hold settles from below: BAND 3, CODE 0 at 0.2 V, then BAND 0, CODE 7 at 0.2 V, then the

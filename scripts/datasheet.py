@@ -80,6 +80,23 @@ def read_limits(path):
     return corners, specs
 
 
+def own_specs(path):
+    """The [[spec]] rows that a configuration adds to its limits file, which signoff lists after them."""
+    try:
+        with open(path, "rb") as handle:
+            configuration = tomllib.load(handle)
+    except OSError as error:
+        raise DatasheetError(f"{path}: cannot read the configuration ({error.strerror})")
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: not valid TOML ({error})")
+    specs = configuration.get("spec", [])
+    for spec in specs:
+        for key in ("name", "figure"):
+            if key not in spec:
+                raise DatasheetError(f"{path}: a [[spec]] entry has no {key}")
+    return specs
+
+
 def read_values(path):
     """Rows of a values.csv, each with its value as a float."""
     try:
@@ -155,10 +172,12 @@ def extracted_cells(folder):
 class Run:
     """The records of one configuration's signoff run."""
 
-    def __init__(self, folder, name, limits_path):
+    def __init__(self, folder, name, limits_path, configuration_path=None):
         self.name = name
         self.folder = Path(folder) / name
         self.corners, self.specs = read_limits(limits_path)
+        if configuration_path is not None:
+            self.specs = self.specs + own_specs(configuration_path)
         if not self.folder.is_dir():
             raise DatasheetError(f"{self.folder}: no run folder of {name}")
         self.values = read_values(self.folder / "spec" / "values.csv")
@@ -776,7 +795,10 @@ def render(runs, root, out, date, commit):
                      + f" | {row['source']} | {row['status']} | {row['run'].name}, {run_label} |")
 
     lines += ["", "The second harmonic is read at CODE 7, BAND 0, VTUNE 0.8 V. At VTUNE 0.2 V it is higher and "
-              "nearer the limit."]
+              "nearer the limit. The detector row holds the worst of DET - DREF read in place in the oscillating "
+              "macro (BAND 3, CODE 0 at VTUNE 0.2 V, and BAND 0, CODE 7 at 0.2 and 0.8 V) and of the detector driven "
+              "by the tank's own waveform from 0.4 to 1.2 V. The configuration's own rows hold the same bench, and the "
+              "flag's threshold read in place, at every crossing of supply and temperature."]
 
     absent = [row["spec"]["name"] for row in rows if row["worst"] is None]
     if absent:
@@ -948,8 +970,12 @@ def main(argv=None):
         print("datasheet.py: matplotlib is needed for the plots (python3 -m pip install matplotlib)", file=sys.stderr)
         return 1
     try:
-        runs = {name: Run(arguments.run, name, Path(arguments.root) / "signoff" / f"{name}.limits.toml")
-                for name in arguments.configs}
+        signoff = Path(arguments.root) / "signoff"
+        runs = {}
+        for name in arguments.configs:
+            configuration = signoff / f"{name}.toml"
+            runs[name] = Run(arguments.run, name, signoff / f"{name}.limits.toml",
+                             configuration if configuration.exists() else None)
         out = Path(arguments.out)
         out.mkdir(parents=True, exist_ok=True)
         text, missing = render(runs, arguments.root, out, arguments.date, arguments.commit)

@@ -294,6 +294,20 @@ def test_detector_points_in_place():
         datasheet.detector_points(figures, datasheet.DETECTOR_IN_PLACE)
 
 
+def test_own_rows_come_from_the_configuration(tmp_path):
+    configuration = tmp_path / "mbaro_tank.toml"
+    configuration.write_text('include = "x"\n\n[[spec]]\nname = "own"\nfigure = "bench.figure"\nmax = 1\n')
+    assert [spec["name"] for spec in datasheet.own_specs(configuration)] == ["own"]
+    configuration.write_text('[[spec]]\nname = "own"\nmax = 1\n')
+    with pytest.raises(datasheet.DatasheetError, match="no figure"):
+        datasheet.own_specs(configuration)
+    configuration.write_text('[[spec]\nname = "own"\n')
+    with pytest.raises(datasheet.DatasheetError, match="not valid TOML"):
+        datasheet.own_specs(configuration)
+    with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+        datasheet.own_specs(tmp_path / "missing.toml")
+
+
 def test_tank_table_forms(tmp_path):
     listed = datasheet.tank_table(RUN / "mbaro_tank" / "spec" / "model" / "tt" / "model_params.json")
     assert (0, 0.2, 0.5, 2.7) in listed

@@ -30,36 +30,39 @@ All seven leaves are drawn. The pair, tail, varactor, band bank, buffer, detecto
 comparator are simulated from their extracted layouts, with the estimated series resistance
 of the tank's capacitor branches and estimated routing between the leaves (the macro is not
 assembled yet). Every figure below comes from one run of `bash .ci/run` in a clean clone of
-commit eacc0d8 beside the shared documents, with an empty HOME, on 2026-12-24: that is
-`signoff run` on the five configurations, on ngspice 45 with the PDK's models. It took 1,990 s
-of wall time on 8 cores, past the 30 minute aim. signoff/core.toml, buffer.toml, detector.toml
-and comparator.toml end in SIGNOFF PASS. signoff/mbaro_tank.toml meets all 20 rows but ends in
-SIGNOFF FAIL, because its planted fault detector_replica_body patches only the detector's
-schematic, which no longer matches the drawn detector's extraction; that fault is now in
-`signoff/pending`, and no CI run has been made with it there. The [datasheet](doc/datasheet.md)
-is generated from the same run.
+commit d190d25 beside the shared documents, with an empty HOME and without pytest or matplotlib
+installed beforehand, on 2026-12-25: that is `signoff run` on the five configurations, on
+ngspice 45 with the PDK's models. It took 3,388 s of wall time on 8 cores, far past the 30 minute
+aim (see below). signoff/core.toml, buffer.toml, detector.toml and comparator.toml end in SIGNOFF
+PASS. signoff/mbaro_tank.toml meets all 23 of its rows and ends in SIGNOFF OPEN, because its
+planted fault detector_replica_body patches only the detector's schematic, and no longer
+applies to it; that fault stands in `signoff/pending`. The [datasheet](doc/datasheet.md) is
+generated from the same run.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency of the bands | at most 2.30 GHz | 2.136 | 2.067 | 2.212 | tuning |
-| Highest frequency of the bands | at least 2.55 GHz | 2.692 | 2.678 | 2.693 | tuning |
-| Smallest overlap of adjacent bands | at least 0 MHz | 158 | 167 | 126 | tuning |
-| Coverage of 2.30 to 2.55 GHz, drawn core configuration | at least 0 MHz | | | 55 (worst) | tuning |
-| Phase noise at 1 MHz, Leeson estimate | at most -108 dBc/Hz | -117.08 | -117.21 | -116.48 | model |
-| Phase noise at 1 MHz, stretch | at most -116 dBc/Hz, tt | -117.08 (met) | | | model |
-| Filter benefit, stretch | at least 3 dB | -0.05 (missed) | 0.05 | -1.32 | model |
-| Model frequency against the transistors | at most 1% | 0.19 | 0.17 | 0.20 | model |
+| Lowest frequency of the bands | at most 2.30 GHz | 2.138 | 2.068 | 2.214 | tuning |
+| Highest frequency of the bands | at least 2.55 GHz | 2.693 | 2.680 | 2.693 | tuning |
+| Smallest overlap of adjacent bands | at least 0 MHz | 158 | 167 | 127 | tuning |
+| Coverage of 2.30 to 2.55 GHz, drawn core configuration | at least 0 MHz | | | 52 (worst) | tuning |
+| Phase noise at 1 MHz, Leeson estimate | at most -108 dBc/Hz | -117.14 | -117.27 | -116.53 | model |
+| Phase noise at 1 MHz, stretch | at most -116 dBc/Hz, tt | -117.14 (met) | | | model |
+| Filter benefit, stretch | at least 3 dB | 0.02 (missed) | 0.12 | -1.29 | model |
+| Model frequency against the transistors | at most 1% | 0.24 | 0.22 | 0.21 | model |
 | Start-up, enable to 90% of the amplitude | at most 250 ns, ss | | 15.1 | | startup |
-| Pushing at 0.8 V tune, 1.62 to 1.98 V | at most 50 MHz/V | 2.5 | 4.7 | 4.1 | pushing |
-| Detector against the peak amplitude, 0.4 to 1.2 V | at most 10% | 6.35 | 6.06 | 6.51 | detector |
-| Flag threshold error, 30 mismatch samples at 0.4 V | at most 10%, tt | 6.15 | | | flag |
+| Pushing at 0.8 V tune, 1.62 to 1.98 V | at most 50 MHz/V | 8.9 | 10.0 | 7.9 | pushing |
+| Detector against the peak amplitude, in place in the macro and driven by the tank's own waveform over 0.4 to 1.2 V | at most 10% | 6.14 | 6.30 | 5.94 | detector |
+| The same at each crossing of 1.62 and 1.98 V with -40 and 125 C (project row) | at most 10% | 6.52 | 6.30 | 6.67 | detector |
+| Flag threshold read in place at the top of the range (project row) | at most 10% | 3.60 | 3.02 | 3.58 | detector |
+| The same at each crossing of supply and temperature (project row) | at most 10% | 3.58 | 3.72 | 4.29 | detector |
+| Flag threshold error, 30 mismatch samples at 0.4 V | at most 10%, tt | 2.36 | | | flag |
 | Whole macro finds and shifts out the flag code | 1 | 1 | 1 | 1 | macro |
-| Output power into 50 ohm, CODE 0, BAND 3, the lower of VTUNE 0.8 and 0.2 V | at least -15 dBm | -10.7 | -11.0 | -10.4 | macro |
-| Second harmonic, CODE 7, BAND 0, VTUNE 0.8 V | at most -20 dBc | -28.3 | -29.3 | -26.5 | macro |
-| Supply current at CODE 7 | at most 13 mA, tt | 12.04 | | | supply |
+| Output power into 50 ohm, CODE 0, BAND 3, the lower of VTUNE 0.8 and 0.2 V | at least -15 dBm | -10.6 | -11.0 | -10.4 | macro |
+| Second harmonic, CODE 7, BAND 0, VTUNE 0.8 V | at most -20 dBc | -28.3 | -29.2 | -26.5 | macro |
+| Supply current at CODE 7 | at most 13 mA, tt | 12.03 | | | supply |
 | Drawn buffer alone at 0.40 V, 2.3 GHz (buffer configuration) | at least -15 dBm | | | -12.1 (worst) | buffer |
-| Drawn detector alone, 0.4 to 1.2 V (detector configuration) | at most 10% | | | 6.52 (worst) | detector |
-| Flag with the drawn detector and comparator, 30 samples (comparator configuration) | at most 10%, tt | 6.15 | | | flag |
+| Drawn detector alone on a pure sine, 0.4 to 1.2 V (detector configuration) | at most 10% | 5.23 | 4.97 | 5.67 | detector |
+| Flag with the drawn detector and comparator, 30 samples (comparator configuration) | at most 10%, tt | 2.36 | | | flag |
 | Failed checks of the sequencer testbench | 0 | 0 | | | sequencer |
 | Unknown outputs after reset in Icarus | 0 | 0 | | | sequencer |
 | Failed full searches on the model | 0 | 0 | | | search |
@@ -75,8 +78,19 @@ which lowers the band edges' capacitance (design notes, MIM overlap in the extra
 drawn leaf has zero DRC errors in both decks and matches its schematic in LVS, and every DC
 path of the pair, tail, buffer, detector and comparator is within the kit's current limits
 derated to 125 C (`design/current/`). The tank amplitude at CODE 0, BAND 3 is 0.45 V at ss
-with VTUNE 0.8 V and 0.396 V with 0.2 V, 4 mV under the detector's 0.4 V lower edge (an open
-case in the pending list), and 1.13 V at CODE 7, BAND 0 at ff.
+with VTUNE 0.8 V and 0.398 V with 0.2 V, 2 mV under the detector's 0.4 V lower edge (an open
+case in the pending list), and 1.13 V at CODE 7, BAND 0 at ff. The second harmonic is read at
+VTUNE 0.8 V; at 0.2 V it is higher and nearer the limit.
+
+The detector's hold is referenced to the tank's common mode, so the 2f0 common mode that the
+tank carries does not move its reading. Its worst error, 6.67% at ff, 1.62 V, -40 C, is read in
+place at BAND 0, CODE 7, VTUNE 0.8 V, and the bottom of the range reads up to 5.0% high when hot;
+every point is inside the 10% row but not inside the design's 5% target.
+
+The run's length comes mostly from the detector bench (15 runs of the whole macro, about 3.5 CPU
+minutes each, from about 19 to 42 minutes into the run), which starts after the
+macro, model, start-up, pushing and tuning benches, and from the fault phase (870 s, most of it
+the tail fault's rerun of the model bench).
 
 Outside CI, `make crossings` runs the short benches at five crossings of supply, temperature
 and passives on commit 068c4f9, before the last three leaves were drawn (doc/crossings.md).
