@@ -56,19 +56,18 @@ def with_unit(value, unit):
 
 # RECORDS OF THE RUN
 
-def read_limits(path):
-    """Corners and [[spec]] rows of a limits file."""
+def load_toml(path, what):
     try:
         with open(path, "rb") as handle:
-            limits = tomllib.load(handle)
+            return tomllib.load(handle)
     except OSError as error:
-        raise DatasheetError(f"{path}: cannot read the limits ({error.strerror})")
+        raise DatasheetError(f"{path}: cannot read the {what} ({error.strerror})")
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"{path}: not valid TOML ({error})")
-    corners = limits.get("corner", [])
-    specs = limits.get("spec", [])
-    if not corners or not specs:
-        raise DatasheetError(f"{path}: no [[corner]] or no [[spec]] entries")
+
+
+def checked_specs(path, specs):
+    """[[spec]] rows, each with a name, a BENCH.NAME figure and a bound."""
     for spec in specs:
         for key in ("name", "figure"):
             if key not in spec:
@@ -77,24 +76,22 @@ def read_limits(path):
             raise DatasheetError(f"{path}: row {spec['name']} has neither min nor max")
         if "." not in spec["figure"]:
             raise DatasheetError(f"{path}: row {spec['name']} has figure {spec['figure']!r}, expected BENCH.NAME")
-    return corners, specs
+    return specs
+
+
+def read_limits(path):
+    """Corners and [[spec]] rows of a limits file."""
+    limits = load_toml(path, "limits")
+    corners = limits.get("corner", [])
+    specs = limits.get("spec", [])
+    if not corners or not specs:
+        raise DatasheetError(f"{path}: no [[corner]] or no [[spec]] entries")
+    return corners, checked_specs(path, specs)
 
 
 def own_specs(path):
     """The [[spec]] rows that a configuration adds to its limits file, which signoff lists after them."""
-    try:
-        with open(path, "rb") as handle:
-            configuration = tomllib.load(handle)
-    except OSError as error:
-        raise DatasheetError(f"{path}: cannot read the configuration ({error.strerror})")
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{path}: not valid TOML ({error})")
-    specs = configuration.get("spec", [])
-    for spec in specs:
-        for key in ("name", "figure"):
-            if key not in spec:
-                raise DatasheetError(f"{path}: a [[spec]] entry has no {key}")
-    return specs
+    return checked_specs(path, load_toml(path, "configuration").get("spec", []))
 
 
 def read_values(path):
