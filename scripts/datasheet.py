@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import crossings_table  # noqa: E402
+import detector_bench  # noqa: E402
 import leeson  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -397,13 +398,13 @@ def spectrum_dbm(t, v, r_load=LOAD_OHM):
     return np.fft.rfftfreq(grid.size, step), 10 * np.log10(np.maximum(power, 1e-30))
 
 
-DETECTOR_SWEEP = ("04", "06", "08", "10", "12")
-DETECTOR_IN_PLACE = ("bottom", "top02", "top08")
+DETECTOR_SWEEP = tuple(detector_bench.sweep_name(target) for target in detector_bench.SWEEP_AMPLITUDES)
+DETECTOR_IN_PLACE = tuple(point[0] for point in detector_bench.POINTS)
 
 
 def detector_points(figures, names=None):
     """Differential peak amplitude and DET - DREF at each sweep step, or at each point read in place."""
-    keys = names or [f"sweep{tag}" for tag in DETECTOR_SWEEP]
+    keys = names or DETECTOR_SWEEP
     points = []
     for key in keys:
         wanted = [f"{key}_amplitude_v", f"{key}_transfer_v"]

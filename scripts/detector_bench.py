@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, column, envelope, read_wrdata  # noqa: E402
-from model_bench import OUTPUT_LOADS  # noqa: E402
+from measure import MeasureError, column, envelope, frequency, read_wrdata  # noqa: E402
+from model_bench import OUTPUT_LOADS, BenchError, run_ngspice  # noqa: E402
 
 VB = 1.0
 STEP = 6e-12
@@ -42,10 +41,6 @@ FLAG_END = FLAG_START + 2 * FLAG_SPAN / FLAG_RATE
 
 # A reading that still moves by more than this between its last two windows is not settled.
 DRIFT_LIMIT_MV = 3.0
-
-
-class BenchError(Exception):
-    pass
 
 
 def settled(name, drift_mv):
@@ -242,16 +237,6 @@ def mean_level(t, values, start, stop):
     return float(np.trapezoid(data, times) / (times[-1] - times[0]))
 
 
-def fundamental_frequency(t, diff, start, stop):
-    times, values = window(t, diff, start, stop)
-    values = values - np.mean(values)
-    index = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
-    if index.size < 4:
-        raise BenchError(f"{index.size} rising crossings between {start:g} and {stop:g} s")
-    edges = times[index] - values[index] * (times[index + 1] - times[index]) / (values[index + 1] - values[index])
-    return (edges.size - 1) / (edges[-1] - edges[0])
-
-
 def fourier_terms(t, v, f0, stop, periods, harmonics=HARMONICS, samples=64):
     """Mean and (cos, sin) amplitudes of harmonics 1..N over the last whole periods before stop."""
     begin = stop - periods / f0
@@ -305,7 +290,7 @@ def analyse_inplace(path, vdd):
         amplitude = peak_amplitude(t, diff, end - length, end)
         transfer = mean_level(t, det - dref, end - length, end)
         early = mean_level(t, det - dref, end - 2 * length, end - length)
-        f0 = fundamental_frequency(t, diff, end - length, end)
+        f0 = frequency(t, diff, end - length, end)
         periods = int(length * f0 * 0.9)
         cm = fourier_terms(t, common, f0, end, periods)[1][1]
         results[name] = {"amplitude_v": amplitude, "transfer_v": transfer, "error_pct": error_pct(transfer, amplitude),
@@ -342,6 +327,11 @@ def analyse_sweep(path, count, dwell=SWEEP_DWELL, judged=True):
     return rows
 
 
+def sweep_name(target):
+    """Prefix of a sweep step's figures: sweep04 for 0.4 V."""
+    return f"sweep{round(10 * target):02d}"
+
+
 def worst(errors):
     """The error of largest magnitude, with its sign."""
     errors = list(errors)
@@ -362,10 +352,10 @@ def figures(results, sweep):
     if len(sweep) != len(SWEEP_AMPLITUDES):
         raise BenchError(f"{len(sweep)} sweep steps, {len(SWEEP_AMPLITUDES)} expected")
     for target, row in zip(SWEEP_AMPLITUDES, sweep):
-        tag = f"{round(10 * target):02d}"
-        lines += [(f"sweep{tag}_amplitude_v", row["amplitude_v"]), (f"sweep{tag}_transfer_v", row["transfer_v"]),
-                  (f"sweep{tag}_error_pct", row["error_pct"]),
-                  (f"sweep{tag}_drift_mv", row["drift_mv"])]
+        tag = sweep_name(target)
+        lines += [(f"{tag}_amplitude_v", row["amplitude_v"]), (f"{tag}_transfer_v", row["transfer_v"]),
+                  (f"{tag}_error_pct", row["error_pct"]),
+                  (f"{tag}_drift_mv", row["drift_mv"])]
     flag = results["flag"]
     lines += [("flag_running_v", flag["running_v"]), ("flag_trip_rising_v", flag["trip_rising_v"]),
               ("flag_trip_falling_v", flag["trip_falling_v"]), ("flag_error_pct", flag["error_pct"])]
@@ -374,25 +364,6 @@ def figures(results, sweep):
     lines += [("inplace_error_pct", inplace), ("sweep_error_pct", swept),
               ("error_pct", max(abs(inplace), abs(swept)))]
     return lines
-
-
-# RUNS
-
-def run_ngspice(directory, name, deck):
-    path = os.path.join(directory, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    with open(os.path.join(directory, f"{name}.log"), "w") as log:
-        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    text = open(os.path.join(directory, f"{name}.log")).read()
-    if status != 0:
-        raise BenchError(f"{name}: ngspice exited with {status}")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "timestep too small" in lowered or "singular matrix" in lowered:
-            raise BenchError(f"{name}: {line.strip()}")
-    return text
 
 
 def main():

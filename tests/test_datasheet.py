@@ -275,7 +275,7 @@ def test_garbled_or_inconsistent_spectra_fail(change):
 def test_detector_points_pair_amplitude_and_transfer():
     figures = {}
     for step, tag in enumerate(datasheet.DETECTOR_SWEEP, start=1):
-        figures.update({f"sweep{tag}_amplitude_v": 0.2 * step, f"sweep{tag}_transfer_v": 0.1 * step})
+        figures.update({f"{tag}_amplitude_v": 0.2 * step, f"{tag}_transfer_v": 0.1 * step})
     points = datasheet.detector_points(figures)
     assert points[0] == pytest.approx((0.2, 0.1))
     assert points[4] == pytest.approx((1.0, 0.5))

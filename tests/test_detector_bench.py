@@ -87,7 +87,7 @@ def test_fourier_terms_refuse_too_many_periods():
 
 def test_frequency_of_a_known_sine():
     t, diff = sine(0.6)
-    assert bench.fundamental_frequency(t, diff, 5e-9, 40e-9) == pytest.approx(F0, rel=1e-4)
+    assert bench.frequency(t, diff, 5e-9, 39.9e-9) == pytest.approx(F0, rel=1e-4)
 
 
 # FLAG TRIPS
