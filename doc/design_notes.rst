@@ -786,6 +786,16 @@ runs. ``signoff sim signoff/mbaro_tank.toml pushing --corner tt`` (2026-12-25) g
 with 20 ppm of drift. The specification's 50 MHz/V holds by far, but supply ripple must be
 budgeted on the new figures.
 
+Model bench time-out beside the macro bench
+-------------------------------------------
+
+The lock now lists the whole macro's rows first and the model's next, so signoff starts the
+model bench beside the macro bench's three corners, the start-up and supply benches and the
+pushing bench. In the CI run of 594469a (2026-12-25) every corner of the model bench passed its
+12 minutes under that load, and phase_noise and model_frequency had no value; the tail fault then
+could catch nothing. The bench now has 30 minutes. In the CI run of d190d25 it ran 15.6 minutes
+of wall time and 791 to 810 CPU seconds a corner.
+
 Flag bench with FLAG high at the start
 --------------------------------------
 
